@@ -1,0 +1,58 @@
+* Bench around one pixel: photodiode, bias generator, request lines and acknowledge
+.include operating_point.spice
+
+* supplies: the pixel's vdd alone feeds the pixel, so power is read there
+vdd vdd 0 {vdd}
+vbias vbias 0 {vdd}
+vreq vreq 0 {vdd}
+
+* photodiode: light is the bench's relative intensity, 1 = iph
+bphoto pd 0 i = {iph}*v(light)
+bdark pd 0 i = 1f*pwr(2, (temper - 25)/8)
+cpd pd 0 100f
+
+* bias masters
+* These stand for the one array-wide bias generator, so their offset is common to every pixel
+* and not pixel-to-pixel mismatch: they carry mm_ok = 0.
+ibpr vb_pr 0 {i_pr}
+xmpr vb_pr vb_pr vbias vbias sg13_lv_pmos w=0.3u l=0.13u mm_ok=0
+ibcas vbias vcas {i_cas}
+xmcas1 vcas vcas vcas2 0 sg13_lv_nmos w=0.15u l=0.13u mm_ok=0
+xmcas2 vcas2 vcas2 0 0 sg13_lv_nmos w=0.15u l=0.13u mm_ok=0
+ibsf vb_sf 0 {i_sf}
+xmsf vb_sf vb_sf vbias vbias sg13_lv_pmos w=0.15u l=10u mm_ok=0
+ibdiff vbias vb_diff {i_diff}
+xmdiff vb_diff vb_diff 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
+ibon vbias vb_on {i_on}
+xmon vb_on vb_on 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
+iboff vbias vb_off {i_off}
+xmoff vb_off vb_off 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
+ibrefr vbias vb_refr {i_refr}
+xmrefr vb_refr vb_refr 0 0 sg13_lv_nmos w=0.5u l=4u mm_ok=0
+rvs vs vs_src 1k
+vvs vs_src 0 {v_s}
+
+* request lines: a column's 1 pF and a 100 nA pFET pull-up on the line's own supply
+ibreq vb_req 0 100n
+xmreq vb_req vb_req vreq vreq sg13_lv_pmos w=1u l=1u mm_ok=0
+xpuon nreq_on vb_req vreq vreq sg13_lv_pmos w=1u l=1u mm_ok=0
+xpuoff nreq_off vb_req vreq vreq sg13_lv_pmos w=1u l=1u mm_ok=0
+creqon nreq_on 0 1p
+creqoff nreq_off 0 1p
+
+* acknowledge: high 2 us after either request falls, low 2 us after both are released,
+* and held high from t = 0 to 1 ms so that every window starts from a reset
+vhold hold 0 pwl(0 {vdd} 1m {vdd} 1.00001m 0)
+aseen [nreq_on nreq_off hold] [d_on d_off d_hold] seen
+.model seen adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
+aidle [d_on d_off] d_idle idle
+.model idle d_and(rise_delay=1n fall_delay=1n)
+await d_idle d_busy await
+.model await d_inverter(rise_delay=2u fall_delay=2u)
+agrant [d_busy d_hold] d_ack grant
+.model grant d_or(rise_delay=1n fall_delay=1n)
+adrive [d_ack] [ack_src] drive
+.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
+rack ack_src ack 1k
+
+xdut vdd 0 pd vb_pr vcas vs vb_sf vb_diff vb_on vb_off vb_refr ack nreq_on nreq_off pixel

@@ -1,0 +1,19 @@
+* Bias currents and Vs of each corner, picked by corner_id (0 tt, 1 ss_cold, 2 ff_hot)
+
+* photoreceptor load and cascode
+.param i_pr = 30n
+.param i_cas = {corner_id == 1 ? 0.5n : corner_id == 2 ? 20n : 2n}
+
+* follower: pole near 200 Hz with C1
+.param i_sf = 20p
+
+* differencing amplifier and comparators, per copy
+.param i_diff = 2n
+.param i_on = 0.4n
+.param i_off = 4.4n
+
+* refractory time
+.param i_refr = 0.5n
+
+* preamplifier source, which sets its current
+.param v_s = {corner_id == 1 ? 0.30 : corner_id == 2 ? 0.20 : 0.22}

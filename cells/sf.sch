@@ -1,0 +1,55 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/iopin.sym} -260 -60 0 0 {name=p1 lab=vdd}
+C {devices/iopin.sym} -260 -20 0 0 {name=p2 lab=vss}
+C {devices/ipin.sym} -240 20 0 0 {name=p3 lab=vpre}
+C {devices/opin.sym} -260 60 0 0 {name=p4 lab=vsf}
+C {devices/ipin.sym} -240 100 0 0 {name=p5 lab=vb_sf}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=xsfb
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N -20 0 -60 0 {lab=vb_sf}
+C {devices/lab_pin.sym} -60 0 0 0 {name=l1 sig_type=std_logic lab=vb_sf}
+N 20 -30 20 -60 {lab=vdd}
+C {devices/lab_pin.sym} 20 -60 0 1 {name=l2 sig_type=std_logic lab=vdd}
+N 20 30 20 60 {lab=vsf}
+C {devices/lab_pin.sym} 20 60 0 1 {name=l3 sig_type=std_logic lab=vsf}
+N 20 0 120 0 {lab=vdd}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {long: low current (tens of pA) sets the
+follower pole near 200 Hz with C1} -60 78 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=xsf
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N -20 250 -60 250 {lab=vpre}
+C {devices/lab_pin.sym} -60 250 0 0 {name=l5 sig_type=std_logic lab=vpre}
+N 20 220 20 190 {lab=vsf}
+C {devices/lab_pin.sym} 20 190 0 1 {name=l6 sig_type=std_logic lab=vsf}
+N 20 280 20 310 {lab=vss}
+C {devices/lab_pin.sym} 20 310 0 1 {name=l7 sig_type=std_logic lab=vss}
+N 20 250 120 250 {lab=vsf}
+C {devices/lab_pin.sym} 120 250 0 1 {name=l8 sig_type=std_logic lab=vsf}
+T {well at source: gain near 1} -60 328 0 0 0.25 0.25 {layer=8}
+T {estimated route capacitance} -60 430 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 0 520 0 0 {name=cw_vsf
+model=cparasitic
+C=1f
+}
+N 0 490 0 460 {lab=vsf}
+C {devices/lab_pin.sym} 0 460 0 1 {name=l9 sig_type=std_logic lab=vsf}
+N 0 550 0 580 {lab=vss}
+C {devices/lab_pin.sym} 0 580 0 1 {name=l10 sig_type=std_logic lab=vss}
