@@ -1,10 +1,13 @@
 * Bench around one pixel: photodiode, bias generator, request lines and acknowledge
 .include operating_point.spice
 
-* supplies: the pixel's vdd alone feeds the pixel, so power is read there
-vdd vdd 0 {vdd}
-vbias vbias 0 {vdd}
-vreq vreq 0 {vdd}
+* supplies: the pixel's vdd alone feeds the pixel, so power is read there;
+* t_supply > 0 ramps every supply up from 0 V, as at power-on
+.param t_supply = 0
+.param t_hold = 1m
+vdd vdd 0 pwl(0 {t_supply > 0 ? 0 : vdd} {max(t_supply, 1n)} {vdd})
+vbias vbias 0 pwl(0 {t_supply > 0 ? 0 : vdd} {max(t_supply, 1n)} {vdd})
+vreq vreq 0 pwl(0 {t_supply > 0 ? 0 : vdd} {max(t_supply, 1n)} {vdd})
 
 * photodiode: light is the bench's relative intensity, 1 = iph
 bphoto pd 0 i = {iph}*v(light)
@@ -41,8 +44,8 @@ creqon nreq_on 0 1p
 creqoff nreq_off 0 1p
 
 * acknowledge: high 2 us after either request falls, low 2 us after both are released,
-* and held high from t = 0 to 1 ms so that every window starts from a reset
-vhold hold 0 pwl(0 {vdd} 1m {vdd} 1.00001m 0)
+* and held high from t = 0 to t_hold so that every window starts from a reset
+vhold hold 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold + 10n} 0)
 aseen [nreq_on nreq_off hold] [d_on d_off d_hold] seen
 .model seen adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 aidle [d_on d_off] d_idle idle

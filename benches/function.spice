@@ -11,5 +11,33 @@ let win_from = 2m
 let win_to = 22m
 .include events.spice
 print handshakes
+
+* event trace: every edge of the request lines and the acknowledge through vdd/2
+let req_on = v(nreq_on) gt v(vdd)/2
+let req_off = v(nreq_off) gt v(vdd)/2
+let acked = v(ack) gt v(vdd)/2
+let k = 1
+while k < length(time)
+  let at_ms = 1e3*time[k]
+  if req_off[k] < req_off[k-1]
+    echo "trace $&at_ms ms: OFF request"
+  end
+  if req_off[k] > req_off[k-1]
+    echo "trace $&at_ms ms: OFF request released"
+  end
+  if req_on[k] < req_on[k-1]
+    echo "trace $&at_ms ms: ON request"
+  end
+  if req_on[k] > req_on[k-1]
+    echo "trace $&at_ms ms: ON request released"
+  end
+  if acked[k] > acked[k-1]
+    echo "trace $&at_ms ms: acknowledge"
+  end
+  if acked[k] < acked[k-1]
+    echo "trace $&at_ms ms: acknowledge released"
+  end
+  let k = k + 1
+end
 .endc
 .end

@@ -4,12 +4,12 @@
 .param i_pr = 30n
 .param i_cas = {corner_id == 1 ? 0.5n : corner_id == 2 ? 20n : 2n}
 
-* follower: pole near 200 Hz with C1
-.param i_sf = 20p
+* follower: pole near 600 Hz with C1, and C1 charged within the 5 ms power-on reset
+.param i_sf = 60p
 
 * differencing amplifier and comparators, per copy
 .param i_diff = 2n
-.param i_on = 0.4n
+.param i_on = 1.0n
 .param i_off = 4.4n
 
 * refractory time

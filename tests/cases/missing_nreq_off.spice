@@ -1,0 +1,20 @@
+* no nreq_off line at all: the run must fail
+* expect: error nreq_off
+* on falls 40u; ack falls 16u, 38u 48u 58u, 97u; nothing drives nreq_off
+vvdd vdd 0 1.2
+von nreq_on 0 pwl(0 1.2 40u 1.2 40.01u 0 46u 0 46.01u 1.2)
+vack ack 0 pwl(0 0 12u 0 12.01u 1.2 16u 1.2 16.01u 0 32u 0 32.01u 1.2 38u 1.2 38.01u 0
++ 42u 0 42.01u 1.2 48u 1.2 48.01u 0 52u 0 52.01u 1.2 58u 1.2 58.01u 0
++ 92u 0 92.01u 1.2 97u 1.2 97.01u 0)
+rvdd vdd 0 1meg
+ron nreq_on 0 1meg
+rack ack 0 1meg
+
+.control
+tran 0.1u 100u
+let win_from = 20u
+let win_to = 80u
+.include events.spice
+print on_events off_events handshakes
+.endc
+.end

@@ -1,0 +1,78 @@
+# Design notes
+
+Failures met while the first cut was brought up, each with its cause and what was done. Figures
+are from the schematic at tt unless a corner is named, and from `signoff sim` runs of the bench
+named beside them.
+
+## Photoreceptor stuck at the supply
+
+The first operating point put vpr at vdd. The cascode bias came from one long diode-connected
+nFET at 5 nA, which gave 0.18 V, so the cascode was off and nothing pulled vpr down. The cascode
+bias is now two short diode-connected nFETs in series, at a current picked per corner in the
+operating point (2 nA at tt). vpr now sits at 0.30 V at tt and the amplifier's drain at 0.17 V.
+
+## Floating node drifting at tens of fA
+
+With a 0.6 um x 7 um input pFET and a 2.24 um x 2.24 um unit capacitor (C2 = 7.9 fF), the
+function bench gave 79 handshakes for one -6 % step at tt: the pixel fired at every refractory
+period. vdiff fell by 16 mV in 0.8 ms after each reset. A probe of each device on vfl showed the
+cause: gate-edge tunnelling of the thin-oxide input pFET, 210 fA into vfl at tt (it scales with
+gate width at these biases, about 65 fA per um at Vsg = 0.2 V and 25 C, five times that at 70 C).
+The off nFET switch pulls current out of vfl (58 fA at tt, 840 fA at ff_hot and 1.32 V, mostly
+gate-induced drain leakage), and the off pFET switch adds 12 to 80 fA in.
+
+What was done: the input pFET is now minimum width (0.15 um x 4 um), and the unit capacitor is
+4 um x 4 um (C2 = 24.6 fF, C1 = 493 fF), which scales the drift down by three. The vfl_leak
+bench now reads +17 fA at 1.32 V and -23 fA at 1.08 V (tt). That is still far outside the
+budget of 0.9 fA toward ON and 2.8 fA toward OFF, and it is listed as open. Thin-oxide
+devices on the floating node leak tens of fA in this kit, so the budget can't be met by sizing
+alone. Left to try: a larger unit capacitor within the area, gating the switch's nFET to a
+level above vss when it is off (less drain-induced leakage), and a cancelling device.
+
+## Comparator currents four times too large
+
+The comparators are four copies of the diffamp's input and source. The first bias masters were
+given the total comparator current, but each copy mirrors the master's full current, so the
+OFF comparator drew 60 nA against 8 nA through its pFETs and never tripped on a -6 % step. The
+masters now carry the current of one copy.
+
+## Acknowledge stuck half-way
+
+The bench's acknowledge sat at vdd/2 for several microseconds after each request, and the
+handshake count read 8 instead of 2. The request line rises at 100 nA into 1 pF, so it spends
+about 5 us between 30 % and 70 % of vdd, where the bench's analog-to-digital bridge gives an
+unknown state and its digital-to-analog bridge drives vdd/2. The bridge now has one threshold
+at vdd/2.
+
+## Handshake check that stopped at once
+
+The staircase stops at the first request and then resumes for 200 us to let the handshake
+finish. The stop condition stayed armed, so the resumed run stopped at once and every
+handshake looked unfinished. Breakpoints are now deleted before the run resumes.
+
+## Reset settling that counted the switch opening
+
+reset_settle first read 30 us, which was the whole reset: the level was taken when rst fell,
+after rst_b had already begun to open the pFET half of the switch. The level is now taken 2 us
+before the switch's gates move. The bench reads 1.0 us at tt.
+
+## Transients twenty times slower than needed
+
+With reltol = 1e-4 the follower node (tens of pA into C1) jittered by a few uV from step to
+step, and the time step collapsed to about 3 us: 30 ms took 86 s. With reltol = 1e-3 and
+vntol = 0.1 uV the same run took 0.4 s, and vdiff agreed with the tight run within 1 mV (two
+stairs of 0.05 %). The benches use the looser setting; vfl_leak, which reads a drift of about
+1 mV, sets reltol = 1e-5 in its own deck.
+
+## Front end slower than the power-on reset
+
+With the follower at 20 pA (a pole near 200 Hz into C1) the startup bench read 8 requests after
+the 5 ms power-on reset: vsf slews at 40 mV/ms from where the supply ramp leaves it and was
+still 15 mV short when the reset ended. The follower now runs at 60 pA (a pole near 600 Hz),
+which brings vsf in within about 2 ms.
+
+## Open: the photoreceptor at ff_hot
+
+At ff_hot the photoreceptor's feedback nFET needs a negative Vgs for 20 pA (these nFETs leak
+about 0.2 nA at Vgs = 0 at 70 C), so vpr falls to 0.04 V, below the cascode's knee, and the
+preamplifier, whose source is 0.2 V, is off. The chain's gain collapses there. This is open.
