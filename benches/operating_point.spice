@@ -9,7 +9,7 @@
 
 * differencing amplifier and comparators, per copy
 .param i_diff = 2n
-.param i_on = 1.0n
+.param i_on = 0.4n
 .param i_off = 4.4n
 
 * refractory time
