@@ -10,7 +10,7 @@
 * differencing amplifier and comparators, per copy
 .param i_diff = 2n
 .param i_on = 0.4n
-.param i_off = 4.4n
+.param i_off = 5n
 
 * refractory time
 .param i_refr = 0.5n

@@ -1,0 +1,103 @@
+# brume-pixel
+
+brume-pixel is the temporal-contrast (DVS) pixel of an event-based calcium-imaging sensor on
+IHP SG13G2. It fires OFF events at about 2 % log-intensity contrast from one 1.2 V supply
+(1.08 to 1.32 V, 0 to 70 C). An in-pixel subthreshold preamplifier, an nFET common-source stage
+loaded by two diode-connected pFETs, each in a well at its own source, gives a gain of about
+2 = 2 kn/kp ahead of the differencing amplifier. Every offset after it (comparators, reset switch)
+is divided by that gain when referred to contrast. Every block is sg13_lv MOS and cap_cmim; the
+request, acknowledge and reset gates are transistors too.
+
+```
+ bench                   pixel (cells/pixel.spice above the xschem leaves in cells/)
+ Iph+Idark, 100 fF
+  |  vb_pr vcas           vs               vb_sf           vb_diff            vb_on vb_off vb_refr
+  |    |    |             |                  |                |                   |     |     |
+  +-pd-[photoreceptor]-vpr-[preamp]--vpre--[sf]--vsf--[diffamp C1=20u C2=1u]--vdiff--[cmp_aer]--> nreq_on
+                                                              ^ rst, rst_b            |  ^      --> nreq_off
+                                                              +-----------------------+  ack <-- bench, 2 us
+```
+
+Brighter light raises vpr, lowers vpre and vsf, and raises vdiff, so an ON event is vdiff rising
+above its reset level.
+
+| pin | direction | what it is |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| pd | inout | photodiode (cathode side), 100 fF |
+| vb_pr, vcas | bias | photoreceptor load (pFET gate) and cascode gate |
+| vs | bias | preamplifier source, which sets its current |
+| vb_sf, vb_diff | bias | follower and differencing-amplifier currents |
+| vb_on, vb_off | bias | comparator currents: I_on < I_diff < I_off |
+| vb_refr | bias | refractory current |
+| ack | in | acknowledge, active high; the pixel is held in reset while it is high |
+| nreq_on, nreq_off | out | open-drain requests, active low |
+
+## Results
+
+The table below is spec/table.md of the run `signoff run signoff/pixel.toml` of 2026-12-19,
+copied here unchanged. Every figure comes from the schematic (xschem netlists with estimated wire
+loads, no layout yet), at the worst of the three corners (tt; ss_cold: ss, 1.08 V, 0 C; ff_hot: ff,
+1.32 V, 70 C) unless the row names fewer. The verdict of that run is SIGNOFF OPEN: the rows that are
+not met are listed, with their figures and reasons, in signoff/pending. At tt the pixel does its job
+(OFF at 2.05 %, a -6 % step gives two complete handshakes); the ON staircase, the floating-node
+leakage and the whole ff_hot corner are open. The front-end noise and net current into the floating
+node are also out of budget (docs/design-notes.md).
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| OFF threshold, stepped decrement at 20 pA | at least 1.5, at most 3 | 2.05 | % | tt iph=2e-11 | 2.05 | 2.05 | met on the schematic |
+| ON threshold, stepped increment at 20 pA | at least 3, at most 6 |  | % |  |  |  | not measured |
+| -6% step: OFF events in 20 ms | at least 1 | 0 | events | ff_hot iph=2e-11 | 0 | 2 | missed on the schematic |
+| -6% step: ON events in 20 ms | at most 0 | 6 | events | ff_hot iph=2e-11 | 0 | 6 | missed on the schematic |
+| +10% step: ON events in 20 ms | at least 1 | 1 | events | tt iph=2e-11 | 1 | 7 | met on the schematic |
+| +10% step: OFF events in 20 ms | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met on the schematic |
+| +1% step: events of either sign in 20 ms | at most 0 | 6 | events | ff_hot iph=2e-11 | 0 | 6 | missed on the schematic |
+| -1% step: events of either sign in 20 ms | at most 0 | 6 | events | ff_hot iph=2e-11 | 0 | 6 | missed on the schematic |
+| -3% ramp over 100 ms at 20 pA: OFF events | at least 1 | 0 | events | ff_hot iph=2e-11 | 0 | 3 | missed on the schematic |
+| OFF threshold sigma over mismatch samples | at most 0.5 |  | % |  |  |  | not measured |
+| settled reset level inside both comparator thresholds, least margin of every sample | at least 0 |  | mV |  |  |  | not measured |
+| events in the 100 ms after reset under constant 20 pA, 70 C, 1.08 V | at most 0 | 8 | events | tt iph=2e-11 temp=70 vdd=1.08 | 0 | 8 | missed on the schematic |
+| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA | at least 30 | 550.69 | Hz | ff_hot iph=2e-11 | 550.69 | 598.53 | met on the schematic |
+| photoreceptor step at 200 pA: overshoot (stability of the photoreceptor loop) | at most 10 | 0.042633 | % | ss_cold iph=2e-10 | 3.6593e-05 | 0.042633 | met on the schematic |
+| preamplifier nFET drain-source voltage, least of 20 pA and 200 pA | at least 100 | 223.17 | mV | ss_cold iph=2e-10 | 223.17 | 348.35 | met on the schematic |
+| static supply power at 20 pA | at most 170 | 80.499 | nW | tt iph=2e-11 | 80.499 | 80.499 | met on the schematic |
+| model OFF threshold minus transistor OFF threshold, magnitude, at 20 pA | at most 0.3 |  | % |  |  |  | not measured |
+| -6% step at 20 pA: complete four-phase handshakes | at least 1 | 2 | events | tt iph=2e-11 | 2 | 2 | met on the schematic |
+| differencing amplifier, closed-loop step: overshoot | at most 10 |  | % |  |  |  | not measured |
+| requests in the 10 ms after the power-on reset, at 20 pA | at most 0 | 3 | events | ff_hot iph=2e-11 | 0 | 3 | missed on the schematic |
+| OFF threshold sigma over mismatch samples (stretch) | at most 0.35 |  | % |  |  |  | not measured (stretch) |
+| front-end noise at 20 pA from .noise, 1 to 100 Hz, in contrast rms (stretch) | at most 0.3 | 5.2877 | % | ff_hot iph=2e-11 | 1.2123 | 5.2877 | missed on the schematic (stretch) |
+| vdiff within 1 mV of its reset level after an OFF event's reset closes the switch | at most 5 | 1.4272 | us | ff_hot iph=2e-11 | 0.75155 | 1.4272 | met on the schematic |
+| net current into the floating node at the reset level, + toward ON | at least -2.8, at most 0.9 | 217.06 | fA | ff_hot iph=2e-11 vdd=1.32 | 38.567 | 217.06 | missed on the schematic |
+
+## Tools
+
+The project needs `signoff`, the sign-off command installed on this machine; it judges every
+row of the specification, and the project writes none of its checks. Its last line is the
+verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed
+is on the list of open items, signoff/pending, which CI prints. The other tools are xschem
+(netlists from the schematics), ngspice 45 with the kit's models, tclsh and GNU make.
+
+## Use
+
+Set-up and the main job, the pixel answering a -6 % step at tt with its event trace:
+
+    make demo
+
+The tests (netlists, structure, and the event-counting measurement):
+
+    make test
+
+Other targets: `make netlists`, `make sim BENCH=threshold CORNER=ss_cold` (one bench at one
+corner), `make signoff` (the whole sign-off, some tens of minutes). CI runs `.ci/run`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells/ | the five leaves (xschem schematics and symbols) and pixel.spice above them |
+| benches/ | one ngspice deck per bench, the shared fixture and the operating point of each corner |
+| signoff/ | the configuration, the locked limits and the list of open items |
+| tests/ | the test runner, its cases and the planted faults |
+| docs/ | design notes and the review table |
