@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 20 60 0 1 {name=l3 sig_type=std_logic lab=vsf}
 N 20 0 120 0 {lab=vdd}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {long: low current (tens of pA) sets the
-follower pole near 200 Hz with C1} -60 78 0 0 0.25 0.25 {layer=8}
+follower pole near 600 Hz with C1 (60 pA)} -60 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=xsf
 l=1u
 w=1u
