@@ -33,8 +33,9 @@ the run named in each row).
      - The threshold bench takes reset_margin_mv as the least distance of both the closed-switch
        level and the level after opening to either trip, and lets each staircase's handshake run
        for 200 us; a request that is still low, or an acknowledge that is still high, then sets
-       the margin to -1000 mV. At tt the closed and opened levels lie 21.4 and 22.0 mV above the
-       OFF trip, and both handshakes finished. The switch is a transmission gate, whose
+       the margin to -1000 mV. At tt the bench's least margins are 21.4 mV (closed) and 22.0 mV
+       (opened), with the ON side taken at the staircase's last level because no ON trip was
+       reached, and both handshakes finished. The switch is a transmission gate, whose
        injection moved vdiff by 0.5 mV toward OFF at tt. The row itself is not measured yet,
        because the ON staircase fires no ON request (listed in signoff/pending).
      - threshold bench (reset_margin_mv); r3_reset_between

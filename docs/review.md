@@ -9,7 +9,7 @@ signoff/pending gives the reason.
 |---|---|---|---|---|
 | R1 | OFF bias ratio upside down | threshold (off_pct), steps | OFF at 2.05 % at tt (I_off/I_diff = 2.5); a -6 % step gives 2 OFF and 0 ON events at tt and ss_cold, a +10 % step 1 ON and 0 OFF | handled at tt and ss_cold |
 | R2 | reset switch barely conducts | reset_settle, r2_up1_none, r2_down1_none, function_tt | a transmission gate settles vdiff within 1 mV in 1.08 us (tt), 0.75 us (ss_cold), 1.43 us (ff_hot); function_tt 2 handshakes | handled |
-| R3 | no window from a real reset; margin without injection | threshold (reset_margin_mv) | rst follows ack alone and every window starts in reset; at tt the closed and opened levels lie 21.4 and 22.0 mV above the OFF trip | margin row not measured (no ON trip in the staircase) |
+| R3 | no window from a real reset; margin without injection | threshold (reset_margin_mv) | rst follows ack alone and every window starts in reset; at tt the bench's least margins are 21.4 mV (closed) and 22.0 mV (opened), with the ON side taken at the staircase's last level, since no ON trip was reached | margin row not measured (no ON trip in the staircase) |
 | R4 | leakage budget did not close | vfl_leak, r2_ramp_off, r4_no_leak_event | +217 fA (1.32 V) and +39 fA (1.08 V) at ff_hot against -2.8 to +0.9 fA; r4 gives 8 events at tt and 7 at ss_cold (70 C, 1.08 V) | open: thin-oxide gate-edge tunnelling and switch leakage on vfl |
 | R5 | ideal pull-ups overdrive lines and power | power, r6_power | kit pFET pull-ups on their own supply; 80.5 nW from the pixel's vdd at tt | handled |
 | R6 | photoreceptor overshoot against power | overshoot, r5_overshoot | below 0.05 % at every corner at 200 pA, with a short pFET load and 30 nA | handled |
