@@ -26,6 +26,10 @@ ibsf vb_sf 0 {i_sf}
 xmsf vb_sf vb_sf vbias vbias sg13_lv_pmos w=0.15u l=10u mm_ok=0
 ibdiff vbias vb_diff {i_diff}
 xmdiff vb_diff vb_diff 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
+* input cascode of the differencing amplifier: a weak pFET diode puts vcasp below vdd by more
+* than the cascode's own Vsg, so the inputs' drains sit a few UT below vdd
+ibcasp vcasp 0 {i_casp}
+xmcasp vcasp vcasp vbias vbias sg13_lv_pmos w=0.15u l=10u mm_ok=0
 ibon vbias vb_on {i_on}
 xmon vb_on vb_on 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
 iboff vbias vb_off {i_off}
@@ -58,4 +62,4 @@ adrive [d_ack] [ack_src] drive
 .model drive dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
 rack ack_src ack 1k
 
-xdut vdd 0 pd vb_pr vcas vs vb_sf vb_diff vb_on vb_off vb_refr ack nreq_on nreq_off pixel
+xdut vdd 0 pd vb_pr vcas vs vb_sf vb_diff vcasp vb_on vb_off vb_refr ack nreq_on nreq_off pixel

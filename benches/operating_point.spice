@@ -9,6 +9,7 @@
 
 * differencing amplifier and comparators, per copy
 .param i_diff = 2n
+.param i_casp = 2n
 .param i_on = 0.4n
 .param i_off = 5n
 

@@ -11,10 +11,11 @@ C {devices/opin.sym} -260 60 0 0 {name=p4 lab=vdiff}
 C {devices/ipin.sym} -240 100 0 0 {name=p5 lab=rst}
 C {devices/ipin.sym} -240 140 0 0 {name=p6 lab=rst_b}
 C {devices/ipin.sym} -240 180 0 0 {name=p7 lab=vb_diff}
+C {devices/ipin.sym} -240 220 0 0 {name=p8 lab=vcasp}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=xc1
 model=cap_cmim
-w=4e-6
-l=4e-6
+w=5e-6
+l=5e-6
 m=20
 spiceprefix=""
 }
@@ -25,8 +26,8 @@ C {devices/lab_pin.sym} 0 60 0 1 {name=l2 sig_type=std_logic lab=vfl}
 T {C1 = 20 units} -60 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=xc2
 model=cap_cmim
-w=4e-6
-l=4e-6
+w=5e-6
+l=5e-6
 m=1
 spiceprefix=""
 }

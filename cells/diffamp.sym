@@ -29,5 +29,8 @@ T {rst_b} -75 -6 0 0 0.2 0.2 {}
 B 5 -102.5 17.5 -97.5 22.5 {name=vb_diff dir=in}
 L 4 -100 20 -80 20 {}
 T {vb_diff} -75 14 0 0 0.2 0.2 {}
+B 5 97.5 -2.5 102.5 2.5 {name=vcasp dir=in}
+L 4 80 0 100 0 {}
+T {vcasp} 75 -6 0 1 0.2 0.2 {}
 T {@symname} 10 45 0 0 0.25 0.25 {}
 T {@name} -80 -78 0 0 0.25 0.25 {}

@@ -1,6 +1,6 @@
 * diffamp with a device the table does not allow
 * expect: reject not a kit model
-.subckt diffamp vdd vss vsf vdiff rst rst_b vb_diff
+.subckt diffamp vdd vss vsf vdiff rst rst_b vb_diff vcasp
 xc1 vsf vfl cap_cmim w=4e-6 l=4e-6 m=20
 xc2 vfl vdiff cap_cmim w=4e-6 l=4e-6 m=1
 xin vdiff vfl vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1 m=1

@@ -1,9 +1,9 @@
 * pixel whose cascode bias pin reaches no leaf
 * expect: reject pin vcas
-.subckt pixel vdd vss pd vb_pr vcas vs vb_sf vb_diff vb_on vb_off vb_refr ack nreq_on nreq_off
+.subckt pixel vdd vss pd vb_pr vcas vs vb_sf vb_diff vcasp vb_on vb_off vb_refr ack nreq_on nreq_off
 xpr vdd vss pd vpr vb_pr vcas_int photoreceptor
 xpa vdd vss vpr vpre vs preamp
 xsf vdd vss vpre vsf vb_sf sf
-xda vdd vss vsf vdiff rst rst_b vb_diff diffamp
+xda vdd vss vsf vdiff rst rst_b vb_diff vcasp diffamp
 xca vdd vss vdiff ack nreq_on nreq_off rst rst_b vb_on vb_off vb_refr cmp_aer
 .ends pixel
