@@ -42,7 +42,7 @@ loads, no layout yet), at the worst of the three corners (tt; ss_cold: ss, 1.08 
 not met are listed, with their figures and reasons, in signoff/pending. At tt the pixel does its job
 (OFF at 2.05 %, a -6 % step gives two complete handshakes); the ON staircase, the floating-node
 leakage and the whole ff_hot corner are open. The front-end noise and net current into the floating
-node are also out of budget (docs/design-notes.md).
+node are also out of budget (doc/design-notes.md).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -100,4 +100,4 @@ corner), `make signoff` (the whole sign-off, some tens of minutes). CI runs `.ci
 | benches/ | one ngspice deck per bench, the shared fixture and the operating point of each corner |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | tests/ | the test runner, its cases and the planted faults |
-| docs/ | design notes and the review table |
+| doc/ | design review, design notes, the review table and the preamplifier derivation |
