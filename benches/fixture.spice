@@ -17,13 +17,19 @@ cpd pd 0 100f
 * bias masters
 * These stand for the one array-wide bias generator, so their offset is common to every pixel
 * and not pixel-to-pixel mismatch: they carry mm_ok = 0.
-ibpr vb_pr 0 {i_pr}
-xmpr vb_pr vb_pr vbias vbias sg13_lv_pmos w=0.3u l=0.13u mm_ok=0
+* Photoreceptor load master: four copies of the pixel's load at four times i_pr, a generator device
+* of four times the gate, so that its flicker stays below the load's own.
+ibpr vb_pr 0 {4*i_pr}
+xmpr vb_pr vb_pr vbias vbias sg13_lv_pmos w=16u l=0.13u ng=4 mm_ok=0
 ibcas vbias vcas {i_cas}
 xmcas1 vcas vcas vcas2 0 sg13_lv_nmos w=0.15u l=0.13u mm_ok=0
 xmcas2 vcas2 vcas2 0 0 sg13_lv_nmos w=0.15u l=0.13u mm_ok=0
 ibsf vb_sf 0 {i_sf}
 xmsf vb_sf vb_sf vbias vbias sg13_lv_pmos w=0.15u l=10u mm_ok=0
+* front-end bias lines: each feeds the array, taken as 1000 pixels at about 10 fF of gate and route
+cbpr vb_pr 0 10p
+cbcas vcas 0 10p
+cbsf vb_sf 0 10p
 ibdiff vbias vb_diff {i_diff}
 xmdiff vb_diff vb_diff 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
 * input cascode of the differencing amplifier: a weak pFET diode puts vcasp below vdd by more

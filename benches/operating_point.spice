@@ -1,11 +1,14 @@
 * Bias currents and Vs of each corner, picked by corner_id (0 tt, 1 ss_cold, 2 ff_hot)
 
 * photoreceptor load and cascode
-.param i_pr = 30n
-.param i_cas = {corner_id == 1 ? 0.5n : corner_id == 2 ? 20n : 2n}
+* Per-corner currents: 500 nA at ff_hot lifts vpd so that vpr keeps 8 UT above the amplifier's
+* and the cascode's 4 UT each; 30 nA at ss_cold keeps vpr low for the preamplifier's Vds and
+* still damps the loop at 200 pA. The cascode bias follows, so that the amplifier keeps 5 UT or more.
+.param i_pr = {corner_id == 1 ? 30n : corner_id == 2 ? 500n : 40n}
+.param i_cas = {corner_id == 1 ? 0.5n : corner_id == 2 ? 60n : 2n}
 
-* follower: pole near 600 Hz with C1, and C1 charged within the 5 ms power-on reset
-.param i_sf = 60p
+* follower: one dominant pole near 100 Hz with C1
+.param i_sf = 15p
 
 * differencing amplifier and comparators, per copy
 .param i_diff = 2n
@@ -17,4 +20,6 @@
 .param i_refr = 0.5n
 
 * preamplifier source, which sets its current
-.param v_s = {corner_id == 1 ? 0.30 : corner_id == 2 ? 0.20 : 0.22}
+* At 20 pA: about 1.5 nA at tt, 80 pA at ss_cold (headroom) and 11 nA at ff_hot, where the diodes
+* need the current to stay saturated.
+.param v_s = {corner_id == 1 ? 0.44 : corner_id == 2 ? 0.22 : 0.276}

@@ -1,4 +1,4 @@
-preamp: small-signal gain vpre/vpr against 2 kn/kp from the preamp devices' slope factors
+preamp: small-signal gain vpre/vpr against the slope factors of the preamp's own devices
 .include ../cells/pixel.spice
 .include fixture.spice
 
@@ -6,34 +6,23 @@ preamp: small-signal gain vpre/vpr against 2 kn/kp from the preamp devices' slop
 .param iph = 2e-11
 vlight light 0 dc 1 ac 1
 
-* Side circuit: copies of the preamp's own kit devices (sizes of build/netlist/preamp.spice), each
-* held at its pixel twin's terminal voltages and swept +-1 mV at the gate; it loads no pixel node.
+* Side circuit: two more copies of the preamp cell itself, so the sizes come from one place. Each
+* is held at the pixel's own levels and loads no pixel node.
 vsw sw 0 dc 0
+bvdd cvdd 0 v = v(vdd)
+bvs cvs 0 v = v(vs)
 
-* amplifier nFET: gate vpr, drain vpre, source vs, bulk vss
+* amplifier: gate swept +-1 mV about vpr with vpre held, so the change of the holding source's
+* current is the nFET's alone
 bgn gn 0 v = v(xdut.vpr) + 1m*v(sw)
 bdn dn0 0 v = v(xdut.vpre)
 vmn dn0 dn 0
-bsn sn 0 v = v(vs)
-xsn dn gn sn 0 sg13_lv_nmos w=0.3u l=0.5u ng=1 m=1
+xcopyn cvdd 0 gn dn cvs preamp
 
-* the diode pair's middle node, from a replica carrying the preamp's current (read at vvs)
-xr1 n1r n1r vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-xr2 n2r n2r n1r n1r sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-bir n2r 0 i = i(vvs)
-
-* upper diode pFET: source and well vdd, gate and drain n1
-bg1 g1 0 v = v(n1r) + 1m*v(sw)
-bd1 d1a 0 v = v(n1r)
-vm1 d1 d1a 0
-xk1 d1 g1 vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 m=1
-
-* lower diode pFET: source and well n1, gate and drain vpre
-bs2 s2 0 v = v(n1r)
-bg2 g2 0 v = v(xdut.vpre) + 1m*v(sw)
-bd2 d2a 0 v = v(xdut.vpre)
-vm2 d2 d2a 0
-xk2 d2 g2 s2 s2 sg13_lv_pmos w=2u l=0.5u ng=1 m=1
+* diode stack: vpre swept +-1 mV with the nFET gate at 0, so the source carries the stack's current
+bdp dp0 0 v = v(xdut.vpre) + 1m*v(sw)
+vmp dp0 dp 0
+xcopyp cvdd 0 0 dp cvs preamp
 
 * junction temperature for UT
 btk tk 0 v = temper + 273.15
@@ -43,16 +32,17 @@ btk tk 0 v = temper + 273.15
 save v(xdut.vpr) v(xdut.vpre)
 ac lin 1 0.1 0.1
 let gain_sim = -real(v(xdut.vpre)/v(xdut.vpr))
-print gain_sim
-* slope factors k = UT dln(Id)/dVg at fixed source, drain and bulk; central differences
-save i(vmn) i(vm1) i(vm2) v(tk)
+set gain_sim = "$&gain_sim"
+* kn = UT dln(Id)/dVg, and the stack's UT/kp1 + UT/kp2 = dV/dln(I); central differences
+save i(vmn) i(vmp) v(tk)
 dc vsw -1 1 1
 let ut = 8.617333e-5*v(tk)[1]
-let kn = ut*(ln(i(vmn)[2]) - ln(i(vmn)[0]))/2m
-let kp1 = ut*(ln(i(vm1)[0]) - ln(i(vm1)[2]))/2m
-let kp2 = ut*(ln(i(vm2)[0]) - ln(i(vm2)[2]))/2m
-* two diodes in series: kn (1/kp1 + 1/kp2), which is 2 kn/kp with kp their harmonic mean
-let gain_kappa = kn*(1/kp1 + 1/kp2)
-print gain_kappa
+let i_pre = -i(vmp)[1]
+let kn = ut*(i(vmn)[2] - i(vmn)[0])/(2m*i_pre)
+let stack_ut = 2m/(ln(-i(vmp)[0]) - ln(-i(vmp)[2]))/ut
+let gain_kappa = kn*stack_ut
+let gain_sim = $gain_sim
+let gain_error_pct = 100*abs(gain_sim/gain_kappa - 1)
+print gain_sim gain_kappa gain_error_pct kn stack_ut
 .endc
 .end

@@ -25,8 +25,8 @@ N 20 30 20 60 {lab=vsf}
 C {devices/lab_pin.sym} 20 60 0 1 {name=l3 sig_type=std_logic lab=vsf}
 N 20 0 120 0 {lab=vdd}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {long: low current (tens of pA) sets the
-follower pole near 600 Hz with C1 (60 pA)} -60 78 0 0 0.25 0.25 {layer=8}
+T {long and narrow: 15 pA into C1 sets the
+one dominant pole of the front end near 100 Hz} -60 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=xsf
 l=1u
 w=1u
