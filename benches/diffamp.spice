@@ -1,43 +1,70 @@
-diffamp: differencing amplifier with C2 around it, closed-loop step through C1, switch open
+* diffamp: closed-loop steps of the differencing amplifier and of its twin, switch open
 .include ../cells/pixel.spice
 .include fixture.spice
 
 * the row names no photocurrent: the 20 pA of row 1
 .param iph = 2e-11
-* -1 % light at 2 ms, after the switch opens at 1 ms; vdiff falls a few mV, short of OFF
-vlight light 0 pwl(0 1 2m 1 2.001m 0.99)
+vlight light 0 dc 1
+
+* vsf driven by a pFET follower biased at 20 nA: its 2 us pole with C1 is far quicker than the
+* amplifier's loop, which the pixel's own follower is not; vsf falls 1 mV at 1.2 ms, so vdiff
+* rises about 20 mV, toward ON and short of it
+ifollow vdd xdut.vsf 20n
+xfollow 0 vstep xdut.vsf xdut.vsf sg13_lv_pmos w=1u l=1u
+vstep vstep 0 pwl(0 0.3 1.2m 0.3 1.20001m 0.299)
+
+* 0.5 fC into the twin's floating node at 2.2 ms through a 1 fF bench capacitor
+vkick kick 0 pwl(0 0 2.2m 0 2.20001m 0.5)
+ckick kick xdut.xda.vflt 1f
 
 .control
-save v(vdd) v(nreq_on) v(nreq_off) v(xdut.vdiff)
-tran 1u 10m 0 1u
-let vd = v(xdut.vdiff)
+save v(vdd) v(nreq_on) v(nreq_off) v(xdut.vdiff) v(xdut.xda.vtw)
+tran 0.2u 3.2m 0 1u
 let half = v(vdd)/2
 let req = (v(nreq_on) lt half) or (v(nreq_off) lt half)
+let requests = vecmax(req*(time ge 1.05m))
+set requests = "$&requests"
 * uniform grid, so masked means are time averages
-linearize vd req
-let pre = (time ge 1.95m) and (time lt 2m)
+linearize v(xdut.vdiff) v(xdut.xda.vtw)
+
+* signal: vdiff steps up at 1.2 ms; the final value is a line through two late windows,
+* because the leak still drifts vdiff
+let vd = v(xdut.vdiff)
+let pre = (time ge 1.15m) and (time lt 1.2m)
 let v0 = mean(vd*pre)/mean(pre)
-* final value as a line: the floating node's leak drifts vdiff after the follower settles
-let late1 = (time ge 7m) and (time lt 8.5m)
-let late2 = (time ge 8.5m) and (time le 10m)
+let late1 = (time ge 1.8m) and (time lt 1.95m)
+let late2 = (time ge 2.05m) and (time lt 2.2m)
 let m1 = mean(vd*late1)/mean(late1)
 let t1 = mean(time*late1)/mean(late1)
 let m2 = mean(vd*late2)/mean(late2)
 let t2 = mean(time*late2)/mean(late2)
 let slope = (m2 - m1)/(t2 - t1)
 let vline = m1 + slope*(time - t1)
-* falling step: overshoot is vdiff below its final line
-let after = time ge 2m
-let beyond = (vline - vd)*after
-let dstep = v0 - (m1 + slope*(2m - t1))
-let overshoot_pct = 100*vecmax(beyond)/dstep
-* a request resets vdiff, and a step that does not move vdiff down is no step response
-let win = time ge 1.5m
-let requests = vecmax(req*win)
-if (requests > 0) or (dstep le 0)
-  echo "diffamp: no step response (requests $&requests, step $&dstep V)"
+let during = (time ge 1.2m) and (time lt 2.2m)
+let dstep = m1 + slope*(1.2m - t1) - v0
+let overshoot_pct = 100*vecmax((vd - vline)*during)/dstep
+
+* twin: vtw steps down at 2.2 ms
+let vt = v(xdut.xda.vtw)
+let pre = (time ge 2.15m) and (time lt 2.2m)
+let v0 = mean(vt*pre)/mean(pre)
+let late1 = (time ge 2.8m) and (time lt 2.95m)
+let late2 = (time ge 3.05m) and (time le 3.2m)
+let m1 = mean(vt*late1)/mean(late1)
+let t1 = mean(time*late1)/mean(late1)
+let m2 = mean(vt*late2)/mean(late2)
+let t2 = mean(time*late2)/mean(late2)
+let slope = (m2 - m1)/(t2 - t1)
+let vline = m1 + slope*(time - t1)
+let during = time ge 2.2m
+let tstep = v0 - (m1 + slope*(2.2m - t1))
+let twin_overshoot_pct = 100*vecmax((vline - vt)*during)/tstep
+
+* a request resets both halves, and a step that goes the wrong way is no step response
+if ($requests > 0) or (dstep le 0) or (tstep le 0)
+  echo "diffamp: no step response (requests $requests, steps $&dstep V and $&tstep V)"
 else
-  print overshoot_pct
+  print overshoot_pct twin_overshoot_pct dstep tstep
 end
 .endc
 .end

@@ -24,10 +24,13 @@ xmcas1 vcas vcas vcas2 0 sg13_lv_nmos w=0.15u l=0.13u mm_ok=0
 xmcas2 vcas2 vcas2 0 0 sg13_lv_nmos w=0.15u l=0.13u mm_ok=0
 ibsf vb_sf 0 {i_sf}
 xmsf vb_sf vb_sf vbias vbias sg13_lv_pmos w=0.15u l=10u mm_ok=0
+* differencing amplifier source: the same self-cascoded pair as in the amplifier, so each copy
+* carries i_diff whatever its output voltage
 ibdiff vbias vb_diff {i_diff}
-xmdiff vb_diff vb_diff 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
-* input cascode of the differencing amplifier: a weak pFET diode puts vcasp below vdd by more
-* than the cascode's own Vsg, so the inputs' drains sit a few UT below vdd
+xmdiffc vb_diff vb_diff vb_diff_low 0 sg13_lv_nmos w=2u l=1u mm_ok=0
+xmdiff vb_diff_low vb_diff 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
+* input cascodes of the differencing amplifier: this weak diode sits further below vdd than
+* the 40 times stronger cascodes, so the inputs' drains sit 3 to 5 UT below vdd
 ibcasp vcasp 0 {i_casp}
 xmcasp vcasp vcasp vbias vbias sg13_lv_pmos w=0.15u l=10u mm_ok=0
 ibon vbias vb_on {i_on}

@@ -8,8 +8,9 @@
 .param i_sf = 60p
 
 * differencing amplifier and comparators, per copy
-.param i_diff = 2n
-.param i_casp = 2n
+* ff_hot takes more current so that the input's Vsg, which holds the reset switch off, is 0.3 V
+.param i_diff = {corner_id == 2 ? 5n : 2n}
+.param i_casp = {2.4*i_diff}
 .param i_on = 0.4n
 .param i_off = 5n
 

@@ -12,6 +12,7 @@ C {devices/ipin.sym} -240 100 0 0 {name=p5 lab=rst}
 C {devices/ipin.sym} -240 140 0 0 {name=p6 lab=rst_b}
 C {devices/ipin.sym} -240 180 0 0 {name=p7 lab=vb_diff}
 C {devices/ipin.sym} -240 220 0 0 {name=p8 lab=vcasp}
+T {signal half} -60 -230 0 0 0.4 0.4 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=xc1
 model=cap_cmim
 w=5e-6
@@ -23,7 +24,7 @@ N 0 -30 0 -60 {lab=vsf}
 C {devices/lab_pin.sym} 0 -60 0 1 {name=l1 sig_type=std_logic lab=vsf}
 N 0 30 0 60 {lab=vfl}
 C {devices/lab_pin.sym} 0 60 0 1 {name=l2 sig_type=std_logic lab=vfl}
-T {C1 = 20 units} -60 78 0 0 0.25 0.25 {layer=8}
+T {C1 = 20 units: gain of 20 with C2} -60 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=xc2
 model=cap_cmim
 w=5e-6
@@ -37,7 +38,7 @@ N 0 280 0 310 {lab=vdiff}
 C {devices/lab_pin.sym} 0 310 0 1 {name=l4 sig_type=std_logic lab=vdiff}
 T {C2 = 1 unit} -60 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=xin
-l=4u
+l=10u
 w=0.15u
 ng=1
 m=1
@@ -48,12 +49,50 @@ N 340 0 300 0 {lab=vfl}
 C {devices/lab_pin.sym} 300 0 0 0 {name=l5 sig_type=std_logic lab=vfl}
 N 380 -30 380 -60 {lab=vdd}
 C {devices/lab_pin.sym} 380 -60 0 1 {name=l6 sig_type=std_logic lab=vdd}
-N 380 30 380 60 {lab=vdiff}
-C {devices/lab_pin.sym} 380 60 0 1 {name=l7 sig_type=std_logic lab=vdiff}
+N 380 30 380 60 {lab=dp}
+C {devices/lab_pin.sym} 380 60 0 1 {name=l7 sig_type=std_logic lab=dp}
 N 380 0 480 0 {lab=vdd}
 C {devices/lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {minimum width: gate-edge leakage into vfl scales with W} 300 78 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 250 0 0 {name=xcs
+T {1.5 um2 for matching, narrow for little
+gate leakage; the comparators copy it} 300 78 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 250 0 0 {name=xcas
+l=1u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 340 250 300 250 {lab=vcasp}
+C {devices/lab_pin.sym} 300 250 0 0 {name=l9 sig_type=std_logic lab=vcasp}
+N 380 220 380 190 {lab=dp}
+C {devices/lab_pin.sym} 380 190 0 1 {name=l10 sig_type=std_logic lab=dp}
+N 380 280 380 310 {lab=vdiff}
+C {devices/lab_pin.sym} 380 310 0 1 {name=l11 sig_type=std_logic lab=vdiff}
+N 380 250 480 250 {lab=vdd}
+C {devices/lab_pin.sym} 480 250 0 1 {name=l12 sig_type=std_logic lab=vdd}
+T {40x the master's W/L: dp sits 3 to 5 UT
+below vdd, so the gate current of xin
+no longer follows vdiff} 300 328 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 500 0 0 {name=xcsc
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 340 500 300 500 {lab=vb_diff}
+C {devices/lab_pin.sym} 300 500 0 0 {name=l13 sig_type=std_logic lab=vb_diff}
+N 380 470 380 440 {lab=vdiff}
+C {devices/lab_pin.sym} 380 440 0 1 {name=l14 sig_type=std_logic lab=vdiff}
+N 380 530 380 560 {lab=cs}
+C {devices/lab_pin.sym} 380 560 0 1 {name=l15 sig_type=std_logic lab=cs}
+N 380 500 480 500 {lab=vss}
+C {devices/lab_pin.sym} 480 500 0 1 {name=l16 sig_type=std_logic lab=vss}
+T {self-cascode, 16x the W/L of xcs: keeps
+the current flat as the output moves} 300 578 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 750 0 0 {name=xcs
 l=8u
 w=1u
 ng=1
@@ -61,65 +100,229 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-N 340 250 300 250 {lab=vb_diff}
-C {devices/lab_pin.sym} 300 250 0 0 {name=l9 sig_type=std_logic lab=vb_diff}
-N 380 220 380 190 {lab=vdiff}
-C {devices/lab_pin.sym} 380 190 0 1 {name=l10 sig_type=std_logic lab=vdiff}
-N 380 280 380 310 {lab=vss}
-C {devices/lab_pin.sym} 380 310 0 1 {name=l11 sig_type=std_logic lab=vss}
-N 380 250 480 250 {lab=vss}
-C {devices/lab_pin.sym} 480 250 0 1 {name=l12 sig_type=std_logic lab=vss}
-T {8 um2: current-source mismatch} 300 328 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=xswp
-l=0.13u
+N 340 750 300 750 {lab=vb_diff}
+C {devices/lab_pin.sym} 300 750 0 0 {name=l17 sig_type=std_logic lab=vb_diff}
+N 380 720 380 690 {lab=cs}
+C {devices/lab_pin.sym} 380 690 0 1 {name=l18 sig_type=std_logic lab=cs}
+N 380 780 380 810 {lab=vss}
+C {devices/lab_pin.sym} 380 810 0 1 {name=l19 sig_type=std_logic lab=vss}
+N 380 750 480 750 {lab=vss}
+C {devices/lab_pin.sym} 480 750 0 1 {name=l20 sig_type=std_logic lab=vss}
+T {8 um2: current-source mismatch} 300 828 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=xsw
+l=2u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ps=@ps ad=@ad pd=@pd"
+as=0.0285p
+ps=0.53u
+ad=0.051p
+pd=0.98u
+}
+N 700 0 660 0 {lab=rst_b}
+C {devices/lab_pin.sym} 660 0 0 0 {name=l21 sig_type=std_logic lab=rst_b}
+N 740 -30 740 -60 {lab=vfl}
+C {devices/lab_pin.sym} 740 -60 0 1 {name=l22 sig_type=std_logic lab=vfl}
+N 740 30 740 60 {lab=vdiff}
+C {devices/lab_pin.sym} 740 60 0 1 {name=l23 sig_type=std_logic lab=vdiff}
+N 740 0 840 0 {lab=vdd}
+C {devices/lab_pin.sym} 840 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
+T {long: 0.03 pS held off by 0.3 V at ff 70 C,
+yet settles vdiff in under 1 us} 660 78 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 250 0 0 {name=xdm
+l=2u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ps=@ps ad=@ad pd=@pd"
+as=0.0285p
+ps=0.53u
+ad=0.051p
+pd=0.98u
+}
+N 700 250 660 250 {lab=vdd}
+C {devices/lab_pin.sym} 660 250 0 0 {name=l25 sig_type=std_logic lab=vdd}
+N 740 220 740 190 {lab=vfl}
+C {devices/lab_pin.sym} 740 190 0 1 {name=l26 sig_type=std_logic lab=vfl}
+N 740 280 740 310 {lab=vtw}
+C {devices/lab_pin.sym} 740 310 0 1 {name=l27 sig_type=std_logic lab=vtw}
+N 740 250 840 250 {lab=vdd}
+C {devices/lab_pin.sym} 840 250 0 1 {name=l28 sig_type=std_logic lab=vdd}
+T {dummy of xswt: vfl sees vtw as vflt does,
+and shares its vfl diffusion with xsw} 660 328 0 0 0.25 0.25 {layer=8}
+T {leakage twin} 1040 -230 0 0 0.4 0.4 {layer=4}
+C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=xc2t
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=4
+spiceprefix=""
+}
+N 1100 -30 1100 -60 {lab=vflt}
+C {devices/lab_pin.sym} 1100 -60 0 1 {name=l29 sig_type=std_logic lab=vflt}
+N 1100 30 1100 60 {lab=vtw}
+C {devices/lab_pin.sym} 1100 60 0 1 {name=l30 sig_type=std_logic lab=vtw}
+T {C2t = 4 units: vtw holds 100 ms of
+the twin's leak at 70 C} 1040 78 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1100 250 0 0 {name=xcx
+model=cap_cmim
+w=5e-6
+l=5e-6
+m=4
+spiceprefix=""
+}
+N 1100 220 1100 190 {lab=vtw}
+C {devices/lab_pin.sym} 1100 190 0 1 {name=l31 sig_type=std_logic lab=vtw}
+N 1100 280 1100 310 {lab=vfl}
+C {devices/lab_pin.sym} 1100 310 0 1 {name=l32 sig_type=std_logic lab=vfl}
+T {Cx = C2t: returns the twin's charge to vfl} 1040 328 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=xint
+l=10u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-N 700 0 660 0 {lab=rst_b}
-C {devices/lab_pin.sym} 660 0 0 0 {name=l13 sig_type=std_logic lab=rst_b}
-N 740 -30 740 -60 {lab=vfl}
-C {devices/lab_pin.sym} 740 -60 0 1 {name=l14 sig_type=std_logic lab=vfl}
-N 740 30 740 60 {lab=vdiff}
-C {devices/lab_pin.sym} 740 60 0 1 {name=l15 sig_type=std_logic lab=vdiff}
-N 740 0 840 0 {lab=vdd}
-C {devices/lab_pin.sym} 840 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {transmission gate: conducts at any reset
-level} 660 78 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 250 0 0 {name=xswn
-l=0.13u
-w=0.15u
+N 1440 0 1400 0 {lab=vflt}
+C {devices/lab_pin.sym} 1400 0 0 0 {name=l33 sig_type=std_logic lab=vflt}
+N 1480 -30 1480 -60 {lab=vdd}
+C {devices/lab_pin.sym} 1480 -60 0 1 {name=l34 sig_type=std_logic lab=vdd}
+N 1480 30 1480 60 {lab=dpt}
+C {devices/lab_pin.sym} 1480 60 0 1 {name=l35 sig_type=std_logic lab=dpt}
+N 1480 0 1580 0 {lab=vdd}
+C {devices/lab_pin.sym} 1580 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
+T {matches xin} 1400 78 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 250 0 0 {name=xcast
+l=1u
+w=0.6u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 1440 250 1400 250 {lab=vcasp}
+C {devices/lab_pin.sym} 1400 250 0 0 {name=l37 sig_type=std_logic lab=vcasp}
+N 1480 220 1480 190 {lab=dpt}
+C {devices/lab_pin.sym} 1480 190 0 1 {name=l38 sig_type=std_logic lab=dpt}
+N 1480 280 1480 310 {lab=vtw}
+C {devices/lab_pin.sym} 1480 310 0 1 {name=l39 sig_type=std_logic lab=vtw}
+N 1480 250 1580 250 {lab=vdd}
+C {devices/lab_pin.sym} 1580 250 0 1 {name=l40 sig_type=std_logic lab=vdd}
+T {matches xcas} 1400 328 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 500 0 0 {name=xcstc
+l=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-N 700 250 660 250 {lab=rst}
-C {devices/lab_pin.sym} 660 250 0 0 {name=l17 sig_type=std_logic lab=rst}
-N 740 220 740 190 {lab=vdiff}
-C {devices/lab_pin.sym} 740 190 0 1 {name=l18 sig_type=std_logic lab=vdiff}
-N 740 280 740 310 {lab=vfl}
-C {devices/lab_pin.sym} 740 310 0 1 {name=l19 sig_type=std_logic lab=vfl}
-N 740 250 840 250 {lab=vss}
-C {devices/lab_pin.sym} 840 250 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {transmission gate: conducts at any reset
-level} 660 328 0 0 0.25 0.25 {layer=8}
-T {estimated route capacitance} -60 430 0 0 0.3 0.3 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 0 520 0 0 {name=cw_vfl
-model=cparasitic
-C=0.5f
+N 1440 500 1400 500 {lab=vb_diff}
+C {devices/lab_pin.sym} 1400 500 0 0 {name=l41 sig_type=std_logic lab=vb_diff}
+N 1480 470 1480 440 {lab=vtw}
+C {devices/lab_pin.sym} 1480 440 0 1 {name=l42 sig_type=std_logic lab=vtw}
+N 1480 530 1480 560 {lab=cst}
+C {devices/lab_pin.sym} 1480 560 0 1 {name=l43 sig_type=std_logic lab=cst}
+N 1480 500 1580 500 {lab=vss}
+C {devices/lab_pin.sym} 1580 500 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {matches xcsc} 1400 578 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 750 0 0 {name=xcst
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
 }
-N 0 490 0 460 {lab=vfl}
-C {devices/lab_pin.sym} 0 460 0 1 {name=l21 sig_type=std_logic lab=vfl}
-N 0 550 0 580 {lab=vss}
-C {devices/lab_pin.sym} 0 580 0 1 {name=l22 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 520 0 0 {name=cw_vdiff
+N 1440 750 1400 750 {lab=vb_diff}
+C {devices/lab_pin.sym} 1400 750 0 0 {name=l45 sig_type=std_logic lab=vb_diff}
+N 1480 720 1480 690 {lab=cst}
+C {devices/lab_pin.sym} 1480 690 0 1 {name=l46 sig_type=std_logic lab=cst}
+N 1480 780 1480 810 {lab=vss}
+C {devices/lab_pin.sym} 1480 810 0 1 {name=l47 sig_type=std_logic lab=vss}
+N 1480 750 1580 750 {lab=vss}
+C {devices/lab_pin.sym} 1580 750 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {matches xcs} 1400 828 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=xswt
+l=2u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ps=@ps ad=@ad pd=@pd"
+as=0.0285p
+ps=0.53u
+ad=0.051p
+pd=0.98u
+}
+N 1800 0 1760 0 {lab=rst_b}
+C {devices/lab_pin.sym} 1760 0 0 0 {name=l49 sig_type=std_logic lab=rst_b}
+N 1840 -30 1840 -60 {lab=vflt}
+C {devices/lab_pin.sym} 1840 -60 0 1 {name=l50 sig_type=std_logic lab=vflt}
+N 1840 30 1840 60 {lab=vtw}
+C {devices/lab_pin.sym} 1840 60 0 1 {name=l51 sig_type=std_logic lab=vtw}
+N 1840 0 1940 0 {lab=vdd}
+C {devices/lab_pin.sym} 1940 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
+T {matches xsw} 1760 78 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 250 0 0 {name=xdmt
+l=2u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ps=@ps ad=@ad pd=@pd"
+as=0.0285p
+ps=0.53u
+ad=0.051p
+pd=0.98u
+}
+N 1800 250 1760 250 {lab=vdd}
+C {devices/lab_pin.sym} 1760 250 0 0 {name=l53 sig_type=std_logic lab=vdd}
+N 1840 220 1840 190 {lab=vflt}
+C {devices/lab_pin.sym} 1840 190 0 1 {name=l54 sig_type=std_logic lab=vflt}
+N 1840 280 1840 310 {lab=vdiff}
+C {devices/lab_pin.sym} 1840 310 0 1 {name=l55 sig_type=std_logic lab=vdiff}
+N 1840 250 1940 250 {lab=vdd}
+C {devices/lab_pin.sym} 1940 250 0 1 {name=l56 sig_type=std_logic lab=vdd}
+T {dummy of xsw: vflt sees vdiff as vfl does} 1760 328 0 0 0.25 0.25 {layer=8}
+T {estimated route capacitance} -60 1030 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 0 1120 0 0 {name=cw_vfl
 model=cparasitic
 C=1f
 }
-N 150 490 150 460 {lab=vdiff}
-C {devices/lab_pin.sym} 150 460 0 1 {name=l23 sig_type=std_logic lab=vdiff}
-N 150 550 150 580 {lab=vss}
-C {devices/lab_pin.sym} 150 580 0 1 {name=l24 sig_type=std_logic lab=vss}
+N 0 1090 0 1060 {lab=vfl}
+C {devices/lab_pin.sym} 0 1060 0 1 {name=l57 sig_type=std_logic lab=vfl}
+N 0 1150 0 1180 {lab=vss}
+C {devices/lab_pin.sym} 0 1180 0 1 {name=l58 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 150 1120 0 0 {name=cw_vdiff
+model=cparasitic
+C=1f
+}
+N 150 1090 150 1060 {lab=vdiff}
+C {devices/lab_pin.sym} 150 1060 0 1 {name=l59 sig_type=std_logic lab=vdiff}
+N 150 1150 150 1180 {lab=vss}
+C {devices/lab_pin.sym} 150 1180 0 1 {name=l60 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 1120 0 0 {name=cw_vflt
+model=cparasitic
+C=1f
+}
+N 300 1090 300 1060 {lab=vflt}
+C {devices/lab_pin.sym} 300 1060 0 1 {name=l61 sig_type=std_logic lab=vflt}
+N 300 1150 300 1180 {lab=vss}
+C {devices/lab_pin.sym} 300 1180 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 450 1120 0 0 {name=cw_vtw
+model=cparasitic
+C=1f
+}
+N 450 1090 450 1060 {lab=vtw}
+C {devices/lab_pin.sym} 450 1060 0 1 {name=l63 sig_type=std_logic lab=vtw}
+N 450 1150 450 1180 {lab=vss}
+C {devices/lab_pin.sym} 450 1180 0 1 {name=l64 sig_type=std_logic lab=vss}
