@@ -18,8 +18,8 @@ let win_to = 101m
 .include events.spice
 let events = on_events + off_events
 set requests = "$&events"
-* a request that never ends keeps ack, and so the reset, asserted
-let held = vecmax((v(ack) gt v(vdd)/2)*(time ge 1.05m))
+* a request that never ends keeps ack, and so the reset, asserted to the end
+let held = vecmin((v(ack) gt v(vdd)/2)*(time ge 1.05m) + (time lt 1.05m))
 set held = "$&held"
 
 linearize v(xdut.vdiff) v(xdut.xda.vtw) v(xdut.xda.dpt) v(xdut.xda.cst) v(ut)
