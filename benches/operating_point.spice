@@ -10,11 +10,11 @@
 * differencing amplifier and comparators, per copy
 .param i_diff = 2n
 .param i_casp = 2n
-.param i_on = 0.4n
-.param i_off = 5n
+.param i_on = {i_diff/8.5}
+.param i_off = {0.86*i_diff}
 
 * refractory time
-.param i_refr = 0.5n
+.param i_refr = {i_diff/4}
 
 * preamplifier source, which sets its current
 .param v_s = {corner_id == 1 ? 0.30 : corner_id == 2 ? 0.20 : 0.22}

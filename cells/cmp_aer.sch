@@ -15,40 +15,298 @@ C {devices/opin.sym} -260 220 0 0 {name=p8 lab=rst_b}
 C {devices/ipin.sym} -240 260 0 0 {name=p9 lab=vb_on}
 C {devices/ipin.sym} -240 300 0 0 {name=p10 lab=vb_off}
 C {devices/ipin.sym} -240 340 0 0 {name=p11 lab=vb_refr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=xpoff
-l=4u
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 0 0 0 {name=xpoff1
+l=10u
 w=0.15u
 ng=1
-m=4
+m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-N -20 0 -60 0 {lab=vdiff}
-C {devices/lab_pin.sym} -60 0 0 0 {name=l1 sig_type=std_logic lab=vdiff}
-N 20 -30 20 -60 {lab=vdd}
-C {devices/lab_pin.sym} 20 -60 0 1 {name=l2 sig_type=std_logic lab=vdd}
-N 20 30 20 60 {lab=c_off}
-C {devices/lab_pin.sym} 20 60 0 1 {name=l3 sig_type=std_logic lab=c_off}
-N 20 0 120 0 {lab=vdd}
-C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {4 copies of the diffamp input: matched Vt, half its sigma} -60 78 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 250 0 0 {name=xnoff
+N -1820 0 -1860 0 {lab=vdiff}
+C {devices/lab_pin.sym} -1860 0 0 0 {name=l1 sig_type=std_logic lab=vdiff}
+N -1780 -30 -1780 -60 {lab=vdd}
+C {devices/lab_pin.sym} -1780 -60 0 1 {name=l2 sig_type=std_logic lab=vdd}
+N -1780 30 -1780 60 {lab=c_off}
+C {devices/lab_pin.sym} -1780 60 0 1 {name=l3 sig_type=std_logic lab=c_off}
+N -1780 0 -1680 0 {lab=vdd}
+C {devices/lab_pin.sym} -1680 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
+T {same W/L as the diffamp input:
+the trip is set by the current ratio} -1860 78 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 250 0 0 {name=xnoff1
 l=8u
 w=1u
 ng=1
-m=4
+m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-N -20 250 -60 250 {lab=vb_off}
-C {devices/lab_pin.sym} -60 250 0 0 {name=l5 sig_type=std_logic lab=vb_off}
-N 20 220 20 190 {lab=c_off}
-C {devices/lab_pin.sym} 20 190 0 1 {name=l6 sig_type=std_logic lab=c_off}
-N 20 280 20 310 {lab=vss}
-C {devices/lab_pin.sym} 20 310 0 1 {name=l7 sig_type=std_logic lab=vss}
-N 20 250 120 250 {lab=vss}
-C {devices/lab_pin.sym} 120 250 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {4 copies of the diffamp source} -60 328 0 0 0.25 0.25 {layer=8}
+N -1820 250 -1860 250 {lab=vb_off}
+C {devices/lab_pin.sym} -1860 250 0 0 {name=l5 sig_type=std_logic lab=vb_off}
+N -1780 220 -1780 190 {lab=c_off}
+C {devices/lab_pin.sym} -1780 190 0 1 {name=l6 sig_type=std_logic lab=c_off}
+N -1780 280 -1780 310 {lab=vss}
+C {devices/lab_pin.sym} -1780 310 0 1 {name=l7 sig_type=std_logic lab=vss}
+N -1780 250 -1680 250 {lab=vss}
+C {devices/lab_pin.sym} -1680 250 0 1 {name=l8 sig_type=std_logic lab=vss}
+T {the diffamp source device:
+the ratio is the bias masters'} -1860 328 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1440 0 0 0 {name=xpoff2
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N -1460 0 -1500 0 {lab=vdiff}
+C {devices/lab_pin.sym} -1500 0 0 0 {name=l105 sig_type=std_logic lab=vdiff}
+N -1420 -30 -1420 -60 {lab=vdd}
+C {devices/lab_pin.sym} -1420 -60 0 1 {name=l106 sig_type=std_logic lab=vdd}
+N -1420 30 -1420 60 {lab=c_off}
+C {devices/lab_pin.sym} -1420 60 0 1 {name=l107 sig_type=std_logic lab=c_off}
+N -1420 0 -1320 0 {lab=vdd}
+C {devices/lab_pin.sym} -1320 0 0 1 {name=l108 sig_type=std_logic lab=vdd}
+T {same W/L as the diffamp input:
+the trip is set by the current ratio} -1500 78 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1440 250 0 0 {name=xnoff2
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -1460 250 -1500 250 {lab=vb_off}
+C {devices/lab_pin.sym} -1500 250 0 0 {name=l109 sig_type=std_logic lab=vb_off}
+N -1420 220 -1420 190 {lab=c_off}
+C {devices/lab_pin.sym} -1420 190 0 1 {name=l110 sig_type=std_logic lab=c_off}
+N -1420 280 -1420 310 {lab=vss}
+C {devices/lab_pin.sym} -1420 310 0 1 {name=l111 sig_type=std_logic lab=vss}
+N -1420 250 -1320 250 {lab=vss}
+C {devices/lab_pin.sym} -1320 250 0 1 {name=l112 sig_type=std_logic lab=vss}
+T {the diffamp source device:
+the ratio is the bias masters'} -1500 328 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1080 0 0 0 {name=xpoff3
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N -1100 0 -1140 0 {lab=vdiff}
+C {devices/lab_pin.sym} -1140 0 0 0 {name=l113 sig_type=std_logic lab=vdiff}
+N -1060 -30 -1060 -60 {lab=vdd}
+C {devices/lab_pin.sym} -1060 -60 0 1 {name=l114 sig_type=std_logic lab=vdd}
+N -1060 30 -1060 60 {lab=c_off}
+C {devices/lab_pin.sym} -1060 60 0 1 {name=l115 sig_type=std_logic lab=c_off}
+N -1060 0 -960 0 {lab=vdd}
+C {devices/lab_pin.sym} -960 0 0 1 {name=l116 sig_type=std_logic lab=vdd}
+T {same W/L as the diffamp input:
+the trip is set by the current ratio} -1140 78 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1080 250 0 0 {name=xnoff3
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -1100 250 -1140 250 {lab=vb_off}
+C {devices/lab_pin.sym} -1140 250 0 0 {name=l117 sig_type=std_logic lab=vb_off}
+N -1060 220 -1060 190 {lab=c_off}
+C {devices/lab_pin.sym} -1060 190 0 1 {name=l118 sig_type=std_logic lab=c_off}
+N -1060 280 -1060 310 {lab=vss}
+C {devices/lab_pin.sym} -1060 310 0 1 {name=l119 sig_type=std_logic lab=vss}
+N -1060 250 -960 250 {lab=vss}
+C {devices/lab_pin.sym} -960 250 0 1 {name=l120 sig_type=std_logic lab=vss}
+T {the diffamp source device:
+the ratio is the bias masters'} -1140 328 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} -720 0 0 0 {name=xpoff4
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N -740 0 -780 0 {lab=vdiff}
+C {devices/lab_pin.sym} -780 0 0 0 {name=l121 sig_type=std_logic lab=vdiff}
+N -700 -30 -700 -60 {lab=vdd}
+C {devices/lab_pin.sym} -700 -60 0 1 {name=l122 sig_type=std_logic lab=vdd}
+N -700 30 -700 60 {lab=c_off}
+C {devices/lab_pin.sym} -700 60 0 1 {name=l123 sig_type=std_logic lab=c_off}
+N -700 0 -600 0 {lab=vdd}
+C {devices/lab_pin.sym} -600 0 0 1 {name=l124 sig_type=std_logic lab=vdd}
+T {same W/L as the diffamp input:
+the trip is set by the current ratio} -780 78 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 250 0 0 {name=xnoff4
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -740 250 -780 250 {lab=vb_off}
+C {devices/lab_pin.sym} -780 250 0 0 {name=l125 sig_type=std_logic lab=vb_off}
+N -700 220 -700 190 {lab=c_off}
+C {devices/lab_pin.sym} -700 190 0 1 {name=l126 sig_type=std_logic lab=c_off}
+N -700 280 -700 310 {lab=vss}
+C {devices/lab_pin.sym} -700 310 0 1 {name=l127 sig_type=std_logic lab=vss}
+N -700 250 -600 250 {lab=vss}
+C {devices/lab_pin.sym} -600 250 0 1 {name=l128 sig_type=std_logic lab=vss}
+T {the diffamp source device:
+the ratio is the bias masters'} -780 328 0 0 0.25 0.25 {layer=8}
+T {OFF comparator: one instance a copy, so each copy
+draws its own mismatch; four average to half a copy's sigma} -1860 -160 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1800 500 0 0 {name=xpon1
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N -1820 500 -1860 500 {lab=vdiff}
+C {devices/lab_pin.sym} -1860 500 0 0 {name=l29 sig_type=std_logic lab=vdiff}
+N -1780 470 -1780 440 {lab=vdd}
+C {devices/lab_pin.sym} -1780 440 0 1 {name=l30 sig_type=std_logic lab=vdd}
+N -1780 530 -1780 560 {lab=c_on}
+C {devices/lab_pin.sym} -1780 560 0 1 {name=l31 sig_type=std_logic lab=c_on}
+N -1780 500 -1680 500 {lab=vdd}
+C {devices/lab_pin.sym} -1680 500 0 1 {name=l32 sig_type=std_logic lab=vdd}
+T {same W/L as the diffamp input:
+the trip is set by the current ratio} -1860 578 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1800 750 0 0 {name=xnon1
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -1820 750 -1860 750 {lab=vb_on}
+C {devices/lab_pin.sym} -1860 750 0 0 {name=l33 sig_type=std_logic lab=vb_on}
+N -1780 720 -1780 690 {lab=c_on}
+C {devices/lab_pin.sym} -1780 690 0 1 {name=l34 sig_type=std_logic lab=c_on}
+N -1780 780 -1780 810 {lab=vss}
+C {devices/lab_pin.sym} -1780 810 0 1 {name=l35 sig_type=std_logic lab=vss}
+N -1780 750 -1680 750 {lab=vss}
+C {devices/lab_pin.sym} -1680 750 0 1 {name=l36 sig_type=std_logic lab=vss}
+T {the diffamp source device:
+the ratio is the bias masters'} -1860 828 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1440 500 0 0 {name=xpon2
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N -1460 500 -1500 500 {lab=vdiff}
+C {devices/lab_pin.sym} -1500 500 0 0 {name=l129 sig_type=std_logic lab=vdiff}
+N -1420 470 -1420 440 {lab=vdd}
+C {devices/lab_pin.sym} -1420 440 0 1 {name=l130 sig_type=std_logic lab=vdd}
+N -1420 530 -1420 560 {lab=c_on}
+C {devices/lab_pin.sym} -1420 560 0 1 {name=l131 sig_type=std_logic lab=c_on}
+N -1420 500 -1320 500 {lab=vdd}
+C {devices/lab_pin.sym} -1320 500 0 1 {name=l132 sig_type=std_logic lab=vdd}
+T {same W/L as the diffamp input:
+the trip is set by the current ratio} -1500 578 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1440 750 0 0 {name=xnon2
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -1460 750 -1500 750 {lab=vb_on}
+C {devices/lab_pin.sym} -1500 750 0 0 {name=l133 sig_type=std_logic lab=vb_on}
+N -1420 720 -1420 690 {lab=c_on}
+C {devices/lab_pin.sym} -1420 690 0 1 {name=l134 sig_type=std_logic lab=c_on}
+N -1420 780 -1420 810 {lab=vss}
+C {devices/lab_pin.sym} -1420 810 0 1 {name=l135 sig_type=std_logic lab=vss}
+N -1420 750 -1320 750 {lab=vss}
+C {devices/lab_pin.sym} -1320 750 0 1 {name=l136 sig_type=std_logic lab=vss}
+T {the diffamp source device:
+the ratio is the bias masters'} -1500 828 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} -1080 500 0 0 {name=xpon3
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N -1100 500 -1140 500 {lab=vdiff}
+C {devices/lab_pin.sym} -1140 500 0 0 {name=l137 sig_type=std_logic lab=vdiff}
+N -1060 470 -1060 440 {lab=vdd}
+C {devices/lab_pin.sym} -1060 440 0 1 {name=l138 sig_type=std_logic lab=vdd}
+N -1060 530 -1060 560 {lab=c_on}
+C {devices/lab_pin.sym} -1060 560 0 1 {name=l139 sig_type=std_logic lab=c_on}
+N -1060 500 -960 500 {lab=vdd}
+C {devices/lab_pin.sym} -960 500 0 1 {name=l140 sig_type=std_logic lab=vdd}
+T {same W/L as the diffamp input:
+the trip is set by the current ratio} -1140 578 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1080 750 0 0 {name=xnon3
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -1100 750 -1140 750 {lab=vb_on}
+C {devices/lab_pin.sym} -1140 750 0 0 {name=l141 sig_type=std_logic lab=vb_on}
+N -1060 720 -1060 690 {lab=c_on}
+C {devices/lab_pin.sym} -1060 690 0 1 {name=l142 sig_type=std_logic lab=c_on}
+N -1060 780 -1060 810 {lab=vss}
+C {devices/lab_pin.sym} -1060 810 0 1 {name=l143 sig_type=std_logic lab=vss}
+N -1060 750 -960 750 {lab=vss}
+C {devices/lab_pin.sym} -960 750 0 1 {name=l144 sig_type=std_logic lab=vss}
+T {the diffamp source device:
+the ratio is the bias masters'} -1140 828 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} -720 500 0 0 {name=xpon4
+l=10u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N -740 500 -780 500 {lab=vdiff}
+C {devices/lab_pin.sym} -780 500 0 0 {name=l145 sig_type=std_logic lab=vdiff}
+N -700 470 -700 440 {lab=vdd}
+C {devices/lab_pin.sym} -700 440 0 1 {name=l146 sig_type=std_logic lab=vdd}
+N -700 530 -700 560 {lab=c_on}
+C {devices/lab_pin.sym} -700 560 0 1 {name=l147 sig_type=std_logic lab=c_on}
+N -700 500 -600 500 {lab=vdd}
+C {devices/lab_pin.sym} -600 500 0 1 {name=l148 sig_type=std_logic lab=vdd}
+T {same W/L as the diffamp input:
+the trip is set by the current ratio} -780 578 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} -720 750 0 0 {name=xnon4
+l=8u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -740 750 -780 750 {lab=vb_on}
+C {devices/lab_pin.sym} -780 750 0 0 {name=l149 sig_type=std_logic lab=vb_on}
+N -700 720 -700 690 {lab=c_on}
+C {devices/lab_pin.sym} -700 690 0 1 {name=l150 sig_type=std_logic lab=c_on}
+N -700 780 -700 810 {lab=vss}
+C {devices/lab_pin.sym} -700 810 0 1 {name=l151 sig_type=std_logic lab=vss}
+N -700 750 -600 750 {lab=vss}
+C {devices/lab_pin.sym} -600 750 0 1 {name=l152 sig_type=std_logic lab=vss}
+T {the diffamp source device:
+the ratio is the bias masters'} -780 828 0 0 0.25 0.25 {layer=8}
+T {ON comparator: one instance a copy, so each copy
+draws its own mismatch; four average to half a copy's sigma} -1860 340 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=xi1p
 l=0.5u
 w=0.15u
@@ -133,40 +391,6 @@ C {devices/lab_pin.sym} 1100 310 0 1 {name=l27 sig_type=std_logic lab=vss}
 N 1100 250 1200 250 {lab=vss}
 C {devices/lab_pin.sym} 1200 250 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {sinks the 100 nA line pull-up} 1020 328 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=xpon
-l=4u
-w=0.15u
-ng=1
-m=4
-model=sg13_lv_pmos
-spiceprefix=""
-}
-N -20 500 -60 500 {lab=vdiff}
-C {devices/lab_pin.sym} -60 500 0 0 {name=l29 sig_type=std_logic lab=vdiff}
-N 20 470 20 440 {lab=vdd}
-C {devices/lab_pin.sym} 20 440 0 1 {name=l30 sig_type=std_logic lab=vdd}
-N 20 530 20 560 {lab=c_on}
-C {devices/lab_pin.sym} 20 560 0 1 {name=l31 sig_type=std_logic lab=c_on}
-N 20 500 120 500 {lab=vdd}
-C {devices/lab_pin.sym} 120 500 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {4 copies of the diffamp input: matched Vt, half its sigma} -60 578 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 750 0 0 {name=xnon
-l=8u
-w=1u
-ng=1
-m=4
-model=sg13_lv_nmos
-spiceprefix=""
-}
-N -20 750 -60 750 {lab=vb_on}
-C {devices/lab_pin.sym} -60 750 0 0 {name=l33 sig_type=std_logic lab=vb_on}
-N 20 720 20 690 {lab=c_on}
-C {devices/lab_pin.sym} 20 690 0 1 {name=l34 sig_type=std_logic lab=c_on}
-N 20 780 20 810 {lab=vss}
-C {devices/lab_pin.sym} 20 810 0 1 {name=l35 sig_type=std_logic lab=vss}
-N 20 750 120 750 {lab=vss}
-C {devices/lab_pin.sym} 120 750 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {4 copies of the diffamp source} -60 828 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 500 0 0 {name=xi3p
 l=0.5u
 w=0.15u
@@ -297,7 +521,8 @@ N 720 1220 720 1190 {lab=refr}
 C {devices/lab_pin.sym} 720 1190 0 1 {name=l65 sig_type=std_logic lab=refr}
 N 720 1280 720 1310 {lab=vss}
 C {devices/lab_pin.sym} 720 1310 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {one unit cap_cmim} 660 1328 0 0 0.25 0.25 {layer=8}
+T {4 x 4 um, 25 fF: with i_refr it sets
+the refractory time} 660 1328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1000 0 0 {name=xi5p
 l=0.13u
 w=0.15u
