@@ -31,8 +31,8 @@ N -1780 30 -1780 60 {lab=c_off}
 C {devices/lab_pin.sym} -1780 60 0 1 {name=l3 sig_type=std_logic lab=c_off}
 N -1780 0 -1680 0 {lab=vdd}
 C {devices/lab_pin.sym} -1680 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {same W/L as the diffamp input:
-the trip is set by the current ratio} -1860 78 0 0 0.25 0.25 {layer=8}
+T {as the diffamp input: the trip sits
+(UT/kappa) ln(I_cmp/I_diff) from reset} -1860 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1800 250 0 0 {name=xnoff1
 l=8u
 w=1u
@@ -49,8 +49,8 @@ N -1780 280 -1780 310 {lab=vss}
 C {devices/lab_pin.sym} -1780 310 0 1 {name=l7 sig_type=std_logic lab=vss}
 N -1780 250 -1680 250 {lab=vss}
 C {devices/lab_pin.sym} -1680 250 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {the diffamp source device:
-the ratio is the bias masters'} -1860 328 0 0 0.25 0.25 {layer=8}
+T {as the diffamp source: 8 um2,
+mirrors its master's current} -1860 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1440 0 0 0 {name=xpoff2
 l=10u
 w=0.15u
@@ -67,8 +67,8 @@ N -1420 30 -1420 60 {lab=c_off}
 C {devices/lab_pin.sym} -1420 60 0 1 {name=l107 sig_type=std_logic lab=c_off}
 N -1420 0 -1320 0 {lab=vdd}
 C {devices/lab_pin.sym} -1320 0 0 1 {name=l108 sig_type=std_logic lab=vdd}
-T {same W/L as the diffamp input:
-the trip is set by the current ratio} -1500 78 0 0 0.25 0.25 {layer=8}
+T {as the diffamp input: the trip sits
+(UT/kappa) ln(I_cmp/I_diff) from reset} -1500 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1440 250 0 0 {name=xnoff2
 l=8u
 w=1u
@@ -85,8 +85,8 @@ N -1420 280 -1420 310 {lab=vss}
 C {devices/lab_pin.sym} -1420 310 0 1 {name=l111 sig_type=std_logic lab=vss}
 N -1420 250 -1320 250 {lab=vss}
 C {devices/lab_pin.sym} -1320 250 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {the diffamp source device:
-the ratio is the bias masters'} -1500 328 0 0 0.25 0.25 {layer=8}
+T {as the diffamp source: 8 um2,
+mirrors its master's current} -1500 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1080 0 0 0 {name=xpoff3
 l=10u
 w=0.15u
@@ -103,8 +103,8 @@ N -1060 30 -1060 60 {lab=c_off}
 C {devices/lab_pin.sym} -1060 60 0 1 {name=l115 sig_type=std_logic lab=c_off}
 N -1060 0 -960 0 {lab=vdd}
 C {devices/lab_pin.sym} -960 0 0 1 {name=l116 sig_type=std_logic lab=vdd}
-T {same W/L as the diffamp input:
-the trip is set by the current ratio} -1140 78 0 0 0.25 0.25 {layer=8}
+T {as the diffamp input: the trip sits
+(UT/kappa) ln(I_cmp/I_diff) from reset} -1140 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1080 250 0 0 {name=xnoff3
 l=8u
 w=1u
@@ -121,8 +121,8 @@ N -1060 280 -1060 310 {lab=vss}
 C {devices/lab_pin.sym} -1060 310 0 1 {name=l119 sig_type=std_logic lab=vss}
 N -1060 250 -960 250 {lab=vss}
 C {devices/lab_pin.sym} -960 250 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {the diffamp source device:
-the ratio is the bias masters'} -1140 328 0 0 0.25 0.25 {layer=8}
+T {as the diffamp source: 8 um2,
+mirrors its master's current} -1140 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 0 0 0 {name=xpoff4
 l=10u
 w=0.15u
@@ -139,8 +139,8 @@ N -700 30 -700 60 {lab=c_off}
 C {devices/lab_pin.sym} -700 60 0 1 {name=l123 sig_type=std_logic lab=c_off}
 N -700 0 -600 0 {lab=vdd}
 C {devices/lab_pin.sym} -600 0 0 1 {name=l124 sig_type=std_logic lab=vdd}
-T {same W/L as the diffamp input:
-the trip is set by the current ratio} -780 78 0 0 0.25 0.25 {layer=8}
+T {as the diffamp input: the trip sits
+(UT/kappa) ln(I_cmp/I_diff) from reset} -780 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} -720 250 0 0 {name=xnoff4
 l=8u
 w=1u
@@ -157,8 +157,8 @@ N -700 280 -700 310 {lab=vss}
 C {devices/lab_pin.sym} -700 310 0 1 {name=l127 sig_type=std_logic lab=vss}
 N -700 250 -600 250 {lab=vss}
 C {devices/lab_pin.sym} -600 250 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {the diffamp source device:
-the ratio is the bias masters'} -780 328 0 0 0.25 0.25 {layer=8}
+T {as the diffamp source: 8 um2,
+mirrors its master's current} -780 328 0 0 0.25 0.25 {layer=8}
 T {OFF comparator: one instance a copy, so each copy
 draws its own mismatch; four average to half a copy's sigma} -1860 -160 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1800 500 0 0 {name=xpon1
@@ -177,8 +177,8 @@ N -1780 530 -1780 560 {lab=c_on}
 C {devices/lab_pin.sym} -1780 560 0 1 {name=l31 sig_type=std_logic lab=c_on}
 N -1780 500 -1680 500 {lab=vdd}
 C {devices/lab_pin.sym} -1680 500 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {same W/L as the diffamp input:
-the trip is set by the current ratio} -1860 578 0 0 0.25 0.25 {layer=8}
+T {as the diffamp input: the trip sits
+(UT/kappa) ln(I_cmp/I_diff) from reset} -1860 578 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1800 750 0 0 {name=xnon1
 l=8u
 w=1u
@@ -195,8 +195,8 @@ N -1780 780 -1780 810 {lab=vss}
 C {devices/lab_pin.sym} -1780 810 0 1 {name=l35 sig_type=std_logic lab=vss}
 N -1780 750 -1680 750 {lab=vss}
 C {devices/lab_pin.sym} -1680 750 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {the diffamp source device:
-the ratio is the bias masters'} -1860 828 0 0 0.25 0.25 {layer=8}
+T {as the diffamp source: 8 um2,
+mirrors its master's current} -1860 828 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1440 500 0 0 {name=xpon2
 l=10u
 w=0.15u
@@ -213,8 +213,8 @@ N -1420 530 -1420 560 {lab=c_on}
 C {devices/lab_pin.sym} -1420 560 0 1 {name=l131 sig_type=std_logic lab=c_on}
 N -1420 500 -1320 500 {lab=vdd}
 C {devices/lab_pin.sym} -1320 500 0 1 {name=l132 sig_type=std_logic lab=vdd}
-T {same W/L as the diffamp input:
-the trip is set by the current ratio} -1500 578 0 0 0.25 0.25 {layer=8}
+T {as the diffamp input: the trip sits
+(UT/kappa) ln(I_cmp/I_diff) from reset} -1500 578 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1440 750 0 0 {name=xnon2
 l=8u
 w=1u
@@ -231,8 +231,8 @@ N -1420 780 -1420 810 {lab=vss}
 C {devices/lab_pin.sym} -1420 810 0 1 {name=l135 sig_type=std_logic lab=vss}
 N -1420 750 -1320 750 {lab=vss}
 C {devices/lab_pin.sym} -1320 750 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {the diffamp source device:
-the ratio is the bias masters'} -1500 828 0 0 0.25 0.25 {layer=8}
+T {as the diffamp source: 8 um2,
+mirrors its master's current} -1500 828 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1080 500 0 0 {name=xpon3
 l=10u
 w=0.15u
@@ -249,8 +249,8 @@ N -1060 530 -1060 560 {lab=c_on}
 C {devices/lab_pin.sym} -1060 560 0 1 {name=l139 sig_type=std_logic lab=c_on}
 N -1060 500 -960 500 {lab=vdd}
 C {devices/lab_pin.sym} -960 500 0 1 {name=l140 sig_type=std_logic lab=vdd}
-T {same W/L as the diffamp input:
-the trip is set by the current ratio} -1140 578 0 0 0.25 0.25 {layer=8}
+T {as the diffamp input: the trip sits
+(UT/kappa) ln(I_cmp/I_diff) from reset} -1140 578 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1080 750 0 0 {name=xnon3
 l=8u
 w=1u
@@ -267,8 +267,8 @@ N -1060 780 -1060 810 {lab=vss}
 C {devices/lab_pin.sym} -1060 810 0 1 {name=l143 sig_type=std_logic lab=vss}
 N -1060 750 -960 750 {lab=vss}
 C {devices/lab_pin.sym} -960 750 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {the diffamp source device:
-the ratio is the bias masters'} -1140 828 0 0 0.25 0.25 {layer=8}
+T {as the diffamp source: 8 um2,
+mirrors its master's current} -1140 828 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 500 0 0 {name=xpon4
 l=10u
 w=0.15u
@@ -285,8 +285,8 @@ N -700 530 -700 560 {lab=c_on}
 C {devices/lab_pin.sym} -700 560 0 1 {name=l147 sig_type=std_logic lab=c_on}
 N -700 500 -600 500 {lab=vdd}
 C {devices/lab_pin.sym} -600 500 0 1 {name=l148 sig_type=std_logic lab=vdd}
-T {same W/L as the diffamp input:
-the trip is set by the current ratio} -780 578 0 0 0.25 0.25 {layer=8}
+T {as the diffamp input: the trip sits
+(UT/kappa) ln(I_cmp/I_diff) from reset} -780 578 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} -720 750 0 0 {name=xnon4
 l=8u
 w=1u
@@ -303,8 +303,8 @@ N -700 780 -700 810 {lab=vss}
 C {devices/lab_pin.sym} -700 810 0 1 {name=l151 sig_type=std_logic lab=vss}
 N -700 750 -600 750 {lab=vss}
 C {devices/lab_pin.sym} -600 750 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {the diffamp source device:
-the ratio is the bias masters'} -780 828 0 0 0.25 0.25 {layer=8}
+T {as the diffamp source: 8 um2,
+mirrors its master's current} -780 828 0 0 0.25 0.25 {layer=8}
 T {ON comparator: one instance a copy, so each copy
 draws its own mismatch; four average to half a copy's sigma} -1860 340 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=xi1p
