@@ -11,14 +11,13 @@
 .param i_sf = 15p
 
 * differencing amplifier and comparators, per copy
-* ff_hot takes more current so that the input's Vsg, which holds the reset switch off, is 0.3 V
 .param i_diff = {corner_id == 2 ? 5n : 2n}
 .param i_casp = {2.4*i_diff}
-.param i_on = 0.4n
-.param i_off = 5n
+.param i_on = {i_diff/6}
+.param i_off = {2.5*i_diff}
 
 * refractory time
-.param i_refr = 0.5n
+.param i_refr = {i_diff/4}
 
 * preamplifier source, which sets its current
 * At 20 pA: about 1.5 nA at tt, 80 pA at ss_cold (headroom) and 11 nA at ff_hot, where the diodes
