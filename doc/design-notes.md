@@ -76,3 +76,54 @@ which brings vsf in within about 2 ms.
 At ff_hot the photoreceptor's feedback nFET needs a negative Vgs for 20 pA (these nFETs leak
 about 0.2 nA at Vgs = 0 at 70 C), so vpr falls to 0.04 V, below the cascode's knee, and the
 preamplifier, whose source is 0.2 V, is off. The chain's gain collapses there. This is open.
+
+## Second pass: corners, the floating node and the band
+
+The notes below come from the work that closed the corners on the schematic. Each names the
+bench and corner of the `signoff sim` run that showed it.
+
+### Photoreceptor collapsed at ff_hot
+
+At ff and 70 C no lv nFET of a few um2 reaches a usable Vgs at a few hundred nA, and the
+feedback nFET needs a negative Vgs for 20 pA, so vpr sat at 0.04 V. A diode under the amplifier's
+source gained nothing, because the amplifier's and the cascode's headroom count from that source
+too. What worked is series stacks of minimum-length segments, each of which keeps its halo Vt: a
+probe at ff 70 C and 300 nA needed 0.365 V for four 1/0.13 segments against 0.172 V for a single
+1/0.52 device. The amplifier is now six 1/0.13 segments, the feedback nFET four 0.15/0.13
+segments, and the photoreceptor current is set per corner (500 nA at ff_hot, 30 nA at ss_cold,
+40 nA at tt). The headroom bench then gives vpr 0.51 V at ff_hot and 0.50 V at ff, 70 C, 1.08 V,
+about 9 UT above the 8 UT that the amplifier and the cascode need.
+
+### Long photoreceptor load rang
+
+A 1/0.5 load gave 49 % overshoot at 200 pA and a 2/1 load 60 % (overshoot, ss_cold), because a
+longer load raises the Early voltage and so the loop gain. The load is short and wide instead
+(4/0.13), which keeps overshoot at 1 % at ss_cold and still gives flicker some gate area. With
+3 nA of photoreceptor current at ss_cold the stacked amplifier also rang (38 %); 30 nA damps it.
+
+### Preamplifier gain at ff_hot
+
+2/0.5 diode pFETs gave a gain of 1.47 at ff_hot (preamp), because at about 1 nA they sat below
+4 UT of Vsd. 2/0.13 diodes (a lower kp) and 11 nA of preamplifier current at ff_hot bring it to
+1.87, within 1 % of 2 kn/kp from the same devices.
+
+### Leakage twin, first pass
+
+With a plain 1 x 8 um current source in the twin, the twin's current fell as its output vtw
+moved, which left a 77 fA residual on vfl at ff, 70 C (drift). Each current source is now
+self-cascoded (2 x 1 um over 1 x 8 um), which brought the residual to about 22 fA. With a
+0.15 x 10 um input the gate tunnelling of the input alone was 550 fA at ff 70 C, which two units
+of C2t could not hold for 100 ms (leakage, drift). Four units held it, but only just, and the
+input's gate current dominates every other device on the node (doc/leakage.md).
+
+### Reset settling slowed by the long switch
+
+With 0.15 x 2 um reset switches and the twin, reset_settle went from 1.5 us to 26 us at tt
+(reset_settle), against the 5 us budget. See the later note on the reset for the cause.
+
+### Threshold search
+
+Mismatch samples at ss_cold stopped with "timestep too small" as the refractory node slowly
+crossed the minimum-size inverter, at a 10 us step limit; the threshold trials now run at 5 us.
+A trial that stopped early was first read as "no request", which would have moved the bracket
+the wrong way; the search now checks where each trial ended and gives no figure otherwise.
