@@ -20,12 +20,17 @@ cpd pd 0 100f
 * Photoreceptor load master: four copies of the pixel's load at four times i_pr, a generator device
 * of four times the gate, so that its flicker stays below the load's own.
 ibpr vb_pr 0 {4*i_pr}
-xmpr vb_pr vb_pr vbias vbias sg13_lv_pmos w=16u l=0.13u ng=4 mm_ok=0
+xmpr vb_pr vb_pr vbias vbias sg13_lv_pmos w=192u l=0.13u ng=48 mm_ok=0
+* Cascode bias: each diode is two minimum-length segments of twice the width, the W/L and halo of
+* one 0.15 um device with four times its gate, so that its flicker reaches vcas less at ff_hot.
 ibcas vbias vcas {i_cas}
-xmcas1 vcas vcas vcas2 0 sg13_lv_nmos w=0.15u l=0.13u mm_ok=0
-xmcas2 vcas2 vcas2 0 0 sg13_lv_nmos w=0.15u l=0.13u mm_ok=0
+xmcas1a vcas vcas vcas1 0 sg13_lv_nmos w=0.3u l=0.13u mm_ok=0
+xmcas1b vcas1 vcas vcas2 0 sg13_lv_nmos w=0.3u l=0.13u mm_ok=0
+xmcas2a vcas2 vcas2 vcas3 0 sg13_lv_nmos w=0.3u l=0.13u mm_ok=0
+xmcas2b vcas3 vcas2 0 0 sg13_lv_nmos w=0.3u l=0.13u mm_ok=0
+* follower bias: a copy of the pixel's current source
 ibsf vb_sf 0 {i_sf}
-xmsf vb_sf vb_sf vbias vbias sg13_lv_pmos w=0.15u l=10u mm_ok=0
+xmsf vb_sf vb_sf vbias vbias sg13_lv_pmos w=0.3u l=20u mm_ok=0
 * front-end bias lines: each feeds the array, taken as 1000 pixels at about 10 fF of gate and route
 cbpr vb_pr 0 10p
 cbcas vcas 0 10p

@@ -20,6 +20,6 @@
 .param i_refr = {i_diff/4}
 
 * preamplifier source, which sets its current
-* At 20 pA: about 1.5 nA at tt, 80 pA at ss_cold (headroom) and 11 nA at ff_hot, where the diodes
-* need the current to stay saturated.
-.param v_s = {corner_id == 1 ? 0.44 : corner_id == 2 ? 0.22 : 0.276}
+* At 20 pA: about 2.4 nA at tt, 70 pA at ss_cold (headroom) and 34 nA at ff_hot (49 nA at 1.32 V),
+* where the wide diodes need the current to stay saturated.
+.param v_s = {corner_id == 1 ? 0.51 : corner_id == 2 ? 0.26 : 0.34}

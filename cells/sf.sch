@@ -10,8 +10,8 @@ C {devices/ipin.sym} -240 20 0 0 {name=p3 lab=vpre}
 C {devices/opin.sym} -260 60 0 0 {name=p4 lab=vsf}
 C {devices/ipin.sym} -240 100 0 0 {name=p5 lab=vb_sf}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=xsfb
-l=10u
-w=0.15u
+l=20u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -26,10 +26,11 @@ C {devices/lab_pin.sym} 20 60 0 1 {name=l3 sig_type=std_logic lab=vsf}
 N 20 0 120 0 {lab=vdd}
 C {devices/lab_pin.sym} 120 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {long and narrow: 15 pA into C1 sets the
-one dominant pole of the front end near 100 Hz} -60 78 0 0 0.25 0.25 {layer=8}
+one dominant pole of the front end near 100 Hz;
+0.3 x 20 um for flicker} -60 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 250 0 0 {name=xsf
-l=1u
-w=1u
+l=1.4u
+w=1.4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -43,7 +44,9 @@ N 20 280 20 310 {lab=vss}
 C {devices/lab_pin.sym} 20 310 0 1 {name=l7 sig_type=std_logic lab=vss}
 N 20 250 120 250 {lab=vsf}
 C {devices/lab_pin.sym} 120 250 0 1 {name=l8 sig_type=std_logic lab=vsf}
-T {well at source: gain near 1} -60 328 0 0 0.25 0.25 {layer=8}
+T {well at source: gain near 1; 1.4 um square for flicker,
+no larger: its junction leakage and capacitance on vsf
+lower the pole at ff_hot} -60 328 0 0 0.25 0.25 {layer=8}
 T {estimated route capacitance} -60 430 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 0 520 0 0 {name=cw_vsf
 model=cparasitic
