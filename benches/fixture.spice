@@ -30,7 +30,8 @@ xmcas2a vcas2 vcas2 vcas3 0 sg13_lv_nmos w=0.3u l=0.13u mm_ok=0
 xmcas2b vcas3 vcas2 0 0 sg13_lv_nmos w=0.3u l=0.13u mm_ok=0
 * follower bias: a copy of the pixel's current source
 ibsf vb_sf 0 {i_sf}
-xmsf vb_sf vb_sf vbias vbias sg13_lv_pmos w=0.3u l=20u mm_ok=0
+xmsf1 vb_sf_mid vb_sf vbias vbias sg13_lv_pmos w=0.3u l=10u mm_ok=0
+xmsf2 vb_sf vb_sf vb_sf_mid vbias sg13_lv_pmos w=0.3u l=10u mm_ok=0
 * front-end bias lines: each feeds the array, taken as 1000 pixels at about 10 fF of gate and route
 cbpr vb_pr 0 10p
 cbcas vcas 0 10p

@@ -92,8 +92,8 @@ foreach dev xpre1 xpre2 xpre3 xpre4 xpre5 xpre6 xpre7 xpre8
   let preamp = preamp + onoise_n.xdut.xpa.{$dev}.nsg13_lv_nmos^2
 end
 let diodes = onoise_n.xdut.xpa.xd1.nsg13_lv_pmos^2 + onoise_n.xdut.xpa.xd2.nsg13_lv_pmos^2
-let follower = onoise_n.xdut.xsf.xsf.nsg13_lv_pmos^2 + onoise_n.xdut.xsf.xsfb.nsg13_lv_pmos^2
-let masters = onoise_n.xmpr.nsg13_lv_pmos^2 + onoise_n.xmsf.nsg13_lv_pmos^2
+let follower = onoise_n.xdut.xsf.xsf.nsg13_lv_pmos^2 + onoise_n.xdut.xsf.xsfb1.nsg13_lv_pmos^2 + onoise_n.xdut.xsf.xsfb2.nsg13_lv_pmos^2
+let masters = onoise_n.xmpr.nsg13_lv_pmos^2 + onoise_n.xmsf1.nsg13_lv_pmos^2 + onoise_n.xmsf2.nsg13_lv_pmos^2
 foreach dev xmcas1a xmcas1b xmcas2a xmcas2b
   let masters = masters + onoise_n.{$dev}.nsg13_lv_nmos^2
 end
