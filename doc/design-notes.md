@@ -127,3 +127,34 @@ Mismatch samples at ss_cold stopped with "timestep too small" as the refractory 
 crossed the minimum-size inverter, at a 10 us step limit; the threshold trials now run at 5 us.
 A trial that stopped early was first read as "no request", which would have moved the bracket
 the wrong way; the search now checks where each trial ended and gives no figure otherwise.
+
+### Noise of the front end
+
+The first cut's front end had a 600 Hz band and minimum-size load, master and preamplifier
+devices: noise 1.21 % over 1 to 100 Hz and 1.73 % over 1 Hz to 100 kHz at tt. Moving the one
+dominant pole to about 95 Hz (the follower at 15 pA into C1) brought the full band to 0.70 to
+0.78 %. Sizing for flicker then brought it to 0.48 to 0.53 % and the 1 to 100 Hz figure to 0.26
+to 0.29 %, which meets the stretch row (noise, every corner). The devices that moved, and why
+they stopped where they did:
+
+- A 12 x 2 um amplifier cut the gain per ln I at vpr at ff_hot from 37 to 27 mV, because its
+  gate tunnelling out of pd adds to the current that the feedback carries. It stays at six
+  1/0.13 segments, which still take about 2 pA out of pd at ff_hot.
+- Wide diode pFETs lost preamplifier gain at ff_hot (1.42 at 8 um and 11 nA), for lack of
+  Vsd at 70 C. 34 nA at ff_hot through Vs, and 2.4 um nFET segments that keep kn near 0.70,
+  restore it. The wider nFET at the old Vs ran 2 to 6.7 nA at ss_cold and left 73 mV of Vds, so
+  Vs went up at tt and ss_cold.
+- The load could only grow in width: 16 um raised the overshoot at ss_cold to 6.7 %, 96 um to
+  7.8 % even with the longer feedback stack, whose gate capacitance from vpr to pd damps the
+  loop. 48 um gives 2.65 %.
+- A 2 um square follower pFET put the band at ff_hot down to 84 Hz. It is 1.4 um square.
+
+What is left is mostly white: the photodiode's shot noise (0.16 %), the same 2qI in the feedback
+stack's channel (0.16 %) and the follower's channel noise on C1 (0.18 %), about 0.28 % together
+over the full band whatever the flicker, and the differencing amplifier's noise in reset, which
+reaches vsf through C1 above about 10 kHz (0.35 %). The full-band row is open, with its three
+attempts in the open items.
+
+ngspice gives per-device integrated noise totals for the kit's MOS models that are hundreds of
+times too large, while the per-device densities are right and add up to the total. The noise
+bench therefore integrates the densities itself and checks their sum against ngspice's total.
