@@ -4,6 +4,10 @@
 
 vlight light 0 dc 1
 
+* The floating nodes carry a few hundred fA and the residual is a few fA, so the integration
+* error at the benches' reltol of 1e-3 is as large as what we measure.
+.options reltol=1e-5 vntol=1e-8
+
 * one unit cap_cmim, 5 um x 5 um, at the corner's capacitance per area and per edge
 .csparam c2 = {25*cap_carea + 20*40e-18}
 

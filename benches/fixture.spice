@@ -33,16 +33,19 @@ cbsf vb_sf 0 10p
 * differencing amplifier source: the same self-cascoded pair as in the amplifier, so each copy
 * carries i_diff whatever its output voltage
 ibdiff vbias vb_diff {i_diff}
-xmdiffc vb_diff vb_diff vb_diff_low 0 sg13_lv_nmos w=2u l=1u mm_ok=0
+xmdiffc vb_diff vb_diff vb_diff_low 0 sg13_lv_nmos w=8u l=4u mm_ok=0
 xmdiff vb_diff_low vb_diff 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
-* input cascodes of the differencing amplifier: this weak diode sits further below vdd than
-* the 40 times stronger cascodes, so the inputs' drains sit 3 to 5 UT below vdd
+* input cascodes of the differencing amplifier: this weak diode at 0.8 i_diff sits further below
+* vdd than the 40 times stronger cascodes, so the inputs' drains sit about 3.5 UT below vdd
 ibcasp vcasp 0 {i_casp}
 xmcasp vcasp vcasp vbias vbias sg13_lv_pmos w=0.15u l=10u mm_ok=0
+* comparator sources: the same self-cascoded pair again, so that each trip is set by a current ratio
 ibon vbias vb_on {i_on}
-xmon vb_on vb_on 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
+xmonc vb_on vb_on vb_on_low 0 sg13_lv_nmos w=8u l=4u mm_ok=0
+xmon vb_on_low vb_on 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
 iboff vbias vb_off {i_off}
-xmoff vb_off vb_off 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
+xmoffc vb_off vb_off vb_off_low 0 sg13_lv_nmos w=8u l=4u mm_ok=0
+xmoff vb_off_low vb_off 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
 ibrefr vbias vb_refr {i_refr}
 xmrefr vb_refr vb_refr 0 0 sg13_lv_nmos w=0.5u l=4u mm_ok=0
 rvs vs vs_src 1k

@@ -18,19 +18,20 @@ vpdpt pdpt 0 1
 
 * on vfl
 vin_fl in_fl pfl 0
-xin pdp in_fl pdd pdd sg13_lv_pmos w=0.15u l=10u
+xin pdp in_fl pdd pdd sg13_lv_pmos w=0.15u l=4u
 vsw_fl sw_fl pfl 0
-xsw pdiff pdd sw_fl pdd sg13_lv_pmos w=0.15u l=2u as=0.0285p ps=0.53u ad=0.051p pd=0.98u
-vdm_fl dm_fl pfl 0
-xdm ptw pdd dm_fl pdd sg13_lv_pmos w=0.15u l=2u as=0.0285p ps=0.53u ad=0.051p pd=0.98u
+xsw pdiff pdd sw_fl pdd sg13_lv_pmos w=0.15u l=4u as=0.051p ps=0.98u ad=0.051p pd=0.98u
 
 * on vflt
 vin_flt in_flt pflt 0
-xint pdpt in_flt pdd pdd sg13_lv_pmos w=0.15u l=10u
+xint pdpt in_flt pdd pdd sg13_lv_pmos w=0.15u l=4u
 vsw_flt sw_flt pflt 0
-xswt ptw pdd sw_flt pdd sg13_lv_pmos w=0.15u l=2u as=0.0285p ps=0.53u ad=0.051p pd=0.98u
-vdm_flt dm_flt pflt 0
-xdmt pdiff pdd dm_flt pdd sg13_lv_pmos w=0.15u l=2u as=0.0285p ps=0.53u ad=0.051p pd=0.98u
+xswt ptw pdd sw_flt pdd sg13_lv_pmos w=0.15u l=4u as=0.051p ps=0.98u ad=0.051p pd=0.98u
+
+* the twin's switch again, with vtw 0.3 V down as after most of a 100 ms hold
+vptwlow ptwlow 0 1
+vswlow_flt swlow_flt pflt 0
+xswtlow ptwlow pdd swlow_flt pdd sg13_lv_pmos w=0.15u l=4u as=0.051p ps=0.98u ad=0.051p pd=0.98u
 
 .control
 * the pixel in reset (ack is high at t = 0): the closed switches give the reset levels
@@ -45,6 +46,7 @@ alter vpfl dc = v_fl
 alter vpdiff dc = v_fl
 alter vpflt dc = v_flt
 alter vptw dc = v_flt
+alter vptwlow dc = v_flt - 0.3
 alter vpdp dc = v_dp
 alter vpdpt dc = v_dpt
 let vsg = 1e3*(v_dd - v_fl)
@@ -58,12 +60,11 @@ let vsg_mv = $vsg
 let vds_in_mv = $vds
 let in_fl_fa = 1e15*i(vin_fl)
 let sw_fl_fa = 1e15*i(vsw_fl)
-let dm_fl_fa = 1e15*i(vdm_fl)
 let in_flt_fa = 1e15*i(vin_flt)
 let sw_flt_fa = 1e15*i(vsw_flt)
-let dm_flt_fa = 1e15*i(vdm_flt)
-let fl_fa = in_fl_fa + sw_fl_fa + dm_fl_fa
-let flt_fa = in_flt_fa + sw_flt_fa + dm_flt_fa
-print vsg_mv vds_in_mv in_fl_fa sw_fl_fa dm_fl_fa in_flt_fa sw_flt_fa dm_flt_fa fl_fa flt_fa
+let sw_flt_low_fa = 1e15*i(vswlow_flt)
+let fl_fa = in_fl_fa + sw_fl_fa
+let flt_fa = in_flt_fa + sw_flt_fa
+print vsg_mv vds_in_mv in_fl_fa sw_fl_fa in_flt_fa sw_flt_fa sw_flt_low_fa fl_fa flt_fa
 .endc
 .end

@@ -11,13 +11,16 @@
 .param i_sf = 15p
 
 * differencing amplifier and comparators, per copy
-.param i_diff = {corner_id == 2 ? 5n : 2n}
-.param i_casp = {2.4*i_diff}
+* 8 nA at ff_hot gives the 0.15 x 4 um input a Vsg of 0.28 V, which holds the reset switch off
+* and leaves the cascode 4 UT and 50 mV of ON room. 4 nA elsewhere settles the reset in 3 us.
+.param i_diff = {corner_id == 2 ? 8n : 4n}
+.param i_casp = {0.8*i_diff}
 .param i_on = {i_diff/6}
-.param i_off = {2.5*i_diff}
+* OFF sits nearer reset at ff_hot, where the switch injects more, so that the -3 % ramp trips
+.param i_off = {(corner_id == 2 ? 1.25 : 1.5)*i_diff}
 
 * refractory time
-.param i_refr = {i_diff/4}
+.param i_refr = {corner_id == 2 ? 1.25n : 0.5n}
 
 * preamplifier source, which sets its current
 * At 20 pA: about 1.5 nA at tt, 80 pA at ss_cold (headroom) and 11 nA at ff_hot, where the diodes

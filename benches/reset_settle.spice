@@ -5,7 +5,7 @@
 vlight light 0 pwl(0 1 2m 1 2.01m 0.94)
 
 .control
-save v(vdd) v(ack) v(nreq_on) v(nreq_off) v(xdut.vdiff) v(xdut.rst)
+save v(vdd) v(ack) v(nreq_on) v(nreq_off) v(xdut.vdiff) v(xdut.rst) v(xdut.rst_b)
 stop when v(nreq_off) < 0.5
 tran 0.1u 22m 0 10u
 let t_end = time[length(time)-1] + 300u
@@ -13,9 +13,9 @@ delete all
 stop when time > $&t_end
 resume
 meas tran t_close when v(xdut.rst)=0.5 rise=last
-meas tran t_open when v(xdut.rst)=0.5 fall=last
-* the level that the closed switch holds, read 2 us before the switch's gates start to move
-let t_held = t_open - 2u
+* The level that the closed switch holds is read when rst_b has risen by 10 mV. rst_b follows
+* the slow refractory ramp, so it starts to open the switch several us before rst falls.
+meas tran t_held when v(xdut.rst_b)=10m rise=last
 meas tran v_reset find v(xdut.vdiff) at=t_held
 * last moment in reset when vdiff lies more than 1 mV from that level
 let outside = abs(v(xdut.vdiff) - v_reset) gt 1m

@@ -16,7 +16,7 @@ C {devices/ipin.sym} -240 260 0 0 {name=p9 lab=vb_on}
 C {devices/ipin.sym} -240 300 0 0 {name=p10 lab=vb_off}
 C {devices/ipin.sym} -240 340 0 0 {name=p11 lab=vb_refr}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1800 0 0 0 {name=xpoff1
-l=10u
+l=4u
 w=0.15u
 ng=1
 m=1
@@ -43,16 +43,16 @@ spiceprefix=""
 }
 N -1820 250 -1860 250 {lab=vb_off}
 C {devices/lab_pin.sym} -1860 250 0 0 {name=l5 sig_type=std_logic lab=vb_off}
-N -1780 220 -1780 190 {lab=c_off}
-C {devices/lab_pin.sym} -1780 190 0 1 {name=l6 sig_type=std_logic lab=c_off}
+N -1780 220 -1780 190 {lab=s_off1}
+C {devices/lab_pin.sym} -1780 190 0 1 {name=l6 sig_type=std_logic lab=s_off1}
 N -1780 280 -1780 310 {lab=vss}
 C {devices/lab_pin.sym} -1780 310 0 1 {name=l7 sig_type=std_logic lab=vss}
 N -1780 250 -1680 250 {lab=vss}
 C {devices/lab_pin.sym} -1680 250 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {as the diffamp source: 8 um2,
-mirrors its master's current} -1860 328 0 0 0.25 0.25 {layer=8}
+T {lower half of the self-cascode,
+as xcs in the diffamp} -1860 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1440 0 0 0 {name=xpoff2
-l=10u
+l=4u
 w=0.15u
 ng=1
 m=1
@@ -79,16 +79,16 @@ spiceprefix=""
 }
 N -1460 250 -1500 250 {lab=vb_off}
 C {devices/lab_pin.sym} -1500 250 0 0 {name=l109 sig_type=std_logic lab=vb_off}
-N -1420 220 -1420 190 {lab=c_off}
-C {devices/lab_pin.sym} -1420 190 0 1 {name=l110 sig_type=std_logic lab=c_off}
+N -1420 220 -1420 190 {lab=s_off2}
+C {devices/lab_pin.sym} -1420 190 0 1 {name=l110 sig_type=std_logic lab=s_off2}
 N -1420 280 -1420 310 {lab=vss}
 C {devices/lab_pin.sym} -1420 310 0 1 {name=l111 sig_type=std_logic lab=vss}
 N -1420 250 -1320 250 {lab=vss}
 C {devices/lab_pin.sym} -1320 250 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {as the diffamp source: 8 um2,
-mirrors its master's current} -1500 328 0 0 0.25 0.25 {layer=8}
+T {lower half of the self-cascode,
+as xcs in the diffamp} -1500 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1080 0 0 0 {name=xpoff3
-l=10u
+l=4u
 w=0.15u
 ng=1
 m=1
@@ -115,16 +115,16 @@ spiceprefix=""
 }
 N -1100 250 -1140 250 {lab=vb_off}
 C {devices/lab_pin.sym} -1140 250 0 0 {name=l117 sig_type=std_logic lab=vb_off}
-N -1060 220 -1060 190 {lab=c_off}
-C {devices/lab_pin.sym} -1060 190 0 1 {name=l118 sig_type=std_logic lab=c_off}
+N -1060 220 -1060 190 {lab=s_off3}
+C {devices/lab_pin.sym} -1060 190 0 1 {name=l118 sig_type=std_logic lab=s_off3}
 N -1060 280 -1060 310 {lab=vss}
 C {devices/lab_pin.sym} -1060 310 0 1 {name=l119 sig_type=std_logic lab=vss}
 N -1060 250 -960 250 {lab=vss}
 C {devices/lab_pin.sym} -960 250 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {as the diffamp source: 8 um2,
-mirrors its master's current} -1140 328 0 0 0.25 0.25 {layer=8}
+T {lower half of the self-cascode,
+as xcs in the diffamp} -1140 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 0 0 0 {name=xpoff4
-l=10u
+l=4u
 w=0.15u
 ng=1
 m=1
@@ -151,18 +151,18 @@ spiceprefix=""
 }
 N -740 250 -780 250 {lab=vb_off}
 C {devices/lab_pin.sym} -780 250 0 0 {name=l125 sig_type=std_logic lab=vb_off}
-N -700 220 -700 190 {lab=c_off}
-C {devices/lab_pin.sym} -700 190 0 1 {name=l126 sig_type=std_logic lab=c_off}
+N -700 220 -700 190 {lab=s_off4}
+C {devices/lab_pin.sym} -700 190 0 1 {name=l126 sig_type=std_logic lab=s_off4}
 N -700 280 -700 310 {lab=vss}
 C {devices/lab_pin.sym} -700 310 0 1 {name=l127 sig_type=std_logic lab=vss}
 N -700 250 -600 250 {lab=vss}
 C {devices/lab_pin.sym} -600 250 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {as the diffamp source: 8 um2,
-mirrors its master's current} -780 328 0 0 0.25 0.25 {layer=8}
+T {lower half of the self-cascode,
+as xcs in the diffamp} -780 328 0 0 0.25 0.25 {layer=8}
 T {OFF comparator: one instance a copy, so each copy
 draws its own mismatch; four average to half a copy's sigma} -1860 -160 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1800 500 0 0 {name=xpon1
-l=10u
+l=4u
 w=0.15u
 ng=1
 m=1
@@ -189,16 +189,16 @@ spiceprefix=""
 }
 N -1820 750 -1860 750 {lab=vb_on}
 C {devices/lab_pin.sym} -1860 750 0 0 {name=l33 sig_type=std_logic lab=vb_on}
-N -1780 720 -1780 690 {lab=c_on}
-C {devices/lab_pin.sym} -1780 690 0 1 {name=l34 sig_type=std_logic lab=c_on}
+N -1780 720 -1780 690 {lab=s_on1}
+C {devices/lab_pin.sym} -1780 690 0 1 {name=l34 sig_type=std_logic lab=s_on1}
 N -1780 780 -1780 810 {lab=vss}
 C {devices/lab_pin.sym} -1780 810 0 1 {name=l35 sig_type=std_logic lab=vss}
 N -1780 750 -1680 750 {lab=vss}
 C {devices/lab_pin.sym} -1680 750 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {as the diffamp source: 8 um2,
-mirrors its master's current} -1860 828 0 0 0.25 0.25 {layer=8}
+T {lower half of the self-cascode,
+as xcs in the diffamp} -1860 828 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1440 500 0 0 {name=xpon2
-l=10u
+l=4u
 w=0.15u
 ng=1
 m=1
@@ -225,16 +225,16 @@ spiceprefix=""
 }
 N -1460 750 -1500 750 {lab=vb_on}
 C {devices/lab_pin.sym} -1500 750 0 0 {name=l133 sig_type=std_logic lab=vb_on}
-N -1420 720 -1420 690 {lab=c_on}
-C {devices/lab_pin.sym} -1420 690 0 1 {name=l134 sig_type=std_logic lab=c_on}
+N -1420 720 -1420 690 {lab=s_on2}
+C {devices/lab_pin.sym} -1420 690 0 1 {name=l134 sig_type=std_logic lab=s_on2}
 N -1420 780 -1420 810 {lab=vss}
 C {devices/lab_pin.sym} -1420 810 0 1 {name=l135 sig_type=std_logic lab=vss}
 N -1420 750 -1320 750 {lab=vss}
 C {devices/lab_pin.sym} -1320 750 0 1 {name=l136 sig_type=std_logic lab=vss}
-T {as the diffamp source: 8 um2,
-mirrors its master's current} -1500 828 0 0 0.25 0.25 {layer=8}
+T {lower half of the self-cascode,
+as xcs in the diffamp} -1500 828 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1080 500 0 0 {name=xpon3
-l=10u
+l=4u
 w=0.15u
 ng=1
 m=1
@@ -261,16 +261,16 @@ spiceprefix=""
 }
 N -1100 750 -1140 750 {lab=vb_on}
 C {devices/lab_pin.sym} -1140 750 0 0 {name=l141 sig_type=std_logic lab=vb_on}
-N -1060 720 -1060 690 {lab=c_on}
-C {devices/lab_pin.sym} -1060 690 0 1 {name=l142 sig_type=std_logic lab=c_on}
+N -1060 720 -1060 690 {lab=s_on3}
+C {devices/lab_pin.sym} -1060 690 0 1 {name=l142 sig_type=std_logic lab=s_on3}
 N -1060 780 -1060 810 {lab=vss}
 C {devices/lab_pin.sym} -1060 810 0 1 {name=l143 sig_type=std_logic lab=vss}
 N -1060 750 -960 750 {lab=vss}
 C {devices/lab_pin.sym} -960 750 0 1 {name=l144 sig_type=std_logic lab=vss}
-T {as the diffamp source: 8 um2,
-mirrors its master's current} -1140 828 0 0 0.25 0.25 {layer=8}
+T {lower half of the self-cascode,
+as xcs in the diffamp} -1140 828 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 500 0 0 {name=xpon4
-l=10u
+l=4u
 w=0.15u
 ng=1
 m=1
@@ -297,14 +297,14 @@ spiceprefix=""
 }
 N -740 750 -780 750 {lab=vb_on}
 C {devices/lab_pin.sym} -780 750 0 0 {name=l149 sig_type=std_logic lab=vb_on}
-N -700 720 -700 690 {lab=c_on}
-C {devices/lab_pin.sym} -700 690 0 1 {name=l150 sig_type=std_logic lab=c_on}
+N -700 720 -700 690 {lab=s_on4}
+C {devices/lab_pin.sym} -700 690 0 1 {name=l150 sig_type=std_logic lab=s_on4}
 N -700 780 -700 810 {lab=vss}
 C {devices/lab_pin.sym} -700 810 0 1 {name=l151 sig_type=std_logic lab=vss}
 N -700 750 -600 750 {lab=vss}
 C {devices/lab_pin.sym} -600 750 0 1 {name=l152 sig_type=std_logic lab=vss}
-T {as the diffamp source: 8 um2,
-mirrors its master's current} -780 828 0 0 0.25 0.25 {layer=8}
+T {lower half of the self-cascode,
+as xcs in the diffamp} -780 828 0 0 0.25 0.25 {layer=8}
 T {ON comparator: one instance a copy, so each copy
 draws its own mismatch; four average to half a copy's sigma} -1860 340 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=xi1p
@@ -678,3 +678,139 @@ N 1500 1490 1500 1460 {lab=rst_b}
 C {devices/lab_pin.sym} 1500 1460 0 1 {name=l103 sig_type=std_logic lab=rst_b}
 N 1500 1550 1500 1580 {lab=vss}
 C {devices/lab_pin.sym} 1500 1580 0 1 {name=l104 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1620 130 0 0 {name=xnoffc1
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -1640 130 -1680 130 {lab=vb_off}
+C {devices/lab_pin.sym} -1680 130 0 0 {name=l200 sig_type=std_logic lab=vb_off}
+N -1600 100 -1600 70 {lab=c_off}
+C {devices/lab_pin.sym} -1600 70 0 1 {name=l201 sig_type=std_logic lab=c_off}
+N -1600 160 -1600 190 {lab=s_off1}
+C {devices/lab_pin.sym} -1600 190 0 1 {name=l202 sig_type=std_logic lab=s_off1}
+N -1600 130 -1500 130 {lab=vss}
+C {devices/lab_pin.sym} -1500 130 0 1 {name=l203 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1260 130 0 0 {name=xnoffc2
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -1280 130 -1320 130 {lab=vb_off}
+C {devices/lab_pin.sym} -1320 130 0 0 {name=l204 sig_type=std_logic lab=vb_off}
+N -1240 100 -1240 70 {lab=c_off}
+C {devices/lab_pin.sym} -1240 70 0 1 {name=l205 sig_type=std_logic lab=c_off}
+N -1240 160 -1240 190 {lab=s_off2}
+C {devices/lab_pin.sym} -1240 190 0 1 {name=l206 sig_type=std_logic lab=s_off2}
+N -1240 130 -1140 130 {lab=vss}
+C {devices/lab_pin.sym} -1140 130 0 1 {name=l207 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 130 0 0 {name=xnoffc3
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -920 130 -960 130 {lab=vb_off}
+C {devices/lab_pin.sym} -960 130 0 0 {name=l208 sig_type=std_logic lab=vb_off}
+N -880 100 -880 70 {lab=c_off}
+C {devices/lab_pin.sym} -880 70 0 1 {name=l209 sig_type=std_logic lab=c_off}
+N -880 160 -880 190 {lab=s_off3}
+C {devices/lab_pin.sym} -880 190 0 1 {name=l210 sig_type=std_logic lab=s_off3}
+N -880 130 -780 130 {lab=vss}
+C {devices/lab_pin.sym} -780 130 0 1 {name=l211 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -540 130 0 0 {name=xnoffc4
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -560 130 -600 130 {lab=vb_off}
+C {devices/lab_pin.sym} -600 130 0 0 {name=l212 sig_type=std_logic lab=vb_off}
+N -520 100 -520 70 {lab=c_off}
+C {devices/lab_pin.sym} -520 70 0 1 {name=l213 sig_type=std_logic lab=c_off}
+N -520 160 -520 190 {lab=s_off4}
+C {devices/lab_pin.sym} -520 190 0 1 {name=l214 sig_type=std_logic lab=s_off4}
+N -520 130 -420 130 {lab=vss}
+C {devices/lab_pin.sym} -420 130 0 1 {name=l215 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1620 630 0 0 {name=xnonc1
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -1640 630 -1680 630 {lab=vb_on}
+C {devices/lab_pin.sym} -1680 630 0 0 {name=l216 sig_type=std_logic lab=vb_on}
+N -1600 600 -1600 570 {lab=c_on}
+C {devices/lab_pin.sym} -1600 570 0 1 {name=l217 sig_type=std_logic lab=c_on}
+N -1600 660 -1600 690 {lab=s_on1}
+C {devices/lab_pin.sym} -1600 690 0 1 {name=l218 sig_type=std_logic lab=s_on1}
+N -1600 630 -1500 630 {lab=vss}
+C {devices/lab_pin.sym} -1500 630 0 1 {name=l219 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -1260 630 0 0 {name=xnonc2
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -1280 630 -1320 630 {lab=vb_on}
+C {devices/lab_pin.sym} -1320 630 0 0 {name=l220 sig_type=std_logic lab=vb_on}
+N -1240 600 -1240 570 {lab=c_on}
+C {devices/lab_pin.sym} -1240 570 0 1 {name=l221 sig_type=std_logic lab=c_on}
+N -1240 660 -1240 690 {lab=s_on2}
+C {devices/lab_pin.sym} -1240 690 0 1 {name=l222 sig_type=std_logic lab=s_on2}
+N -1240 630 -1140 630 {lab=vss}
+C {devices/lab_pin.sym} -1140 630 0 1 {name=l223 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -900 630 0 0 {name=xnonc3
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -920 630 -960 630 {lab=vb_on}
+C {devices/lab_pin.sym} -960 630 0 0 {name=l224 sig_type=std_logic lab=vb_on}
+N -880 600 -880 570 {lab=c_on}
+C {devices/lab_pin.sym} -880 570 0 1 {name=l225 sig_type=std_logic lab=c_on}
+N -880 660 -880 690 {lab=s_on3}
+C {devices/lab_pin.sym} -880 690 0 1 {name=l226 sig_type=std_logic lab=s_on3}
+N -880 630 -780 630 {lab=vss}
+C {devices/lab_pin.sym} -780 630 0 1 {name=l227 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} -540 630 0 0 {name=xnonc4
+l=4u
+w=8u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N -560 630 -600 630 {lab=vb_on}
+C {devices/lab_pin.sym} -600 630 0 0 {name=l228 sig_type=std_logic lab=vb_on}
+N -520 600 -520 570 {lab=c_on}
+C {devices/lab_pin.sym} -520 570 0 1 {name=l229 sig_type=std_logic lab=c_on}
+N -520 660 -520 690 {lab=s_on4}
+C {devices/lab_pin.sym} -520 690 0 1 {name=l230 sig_type=std_logic lab=s_on4}
+N -520 630 -420 630 {lab=vss}
+C {devices/lab_pin.sym} -420 630 0 1 {name=l231 sig_type=std_logic lab=vss}
+T {upper half, as xcsc} -1680 200 0 0 0.25 0.25 {layer=8}
+T {upper half, as xcsc} -1320 200 0 0 0.25 0.25 {layer=8}
+T {upper half, as xcsc} -960 200 0 0 0.25 0.25 {layer=8}
+T {upper half, as xcsc} -600 200 0 0 0.25 0.25 {layer=8}
+T {upper half, as xcsc} -1680 700 0 0 0.25 0.25 {layer=8}
+T {upper half, as xcsc} -1320 700 0 0 0.25 0.25 {layer=8}
+T {upper half, as xcsc} -960 700 0 0 0.25 0.25 {layer=8}
+T {upper half, as xcsc} -600 700 0 0 0.25 0.25 {layer=8}

@@ -38,7 +38,7 @@ N 0 280 0 310 {lab=vdiff}
 C {devices/lab_pin.sym} 0 310 0 1 {name=l4 sig_type=std_logic lab=vdiff}
 T {C2 = 1 unit} -60 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=xin
-l=10u
+l=4u
 w=0.15u
 ng=1
 m=1
@@ -53,8 +53,8 @@ N 380 30 380 60 {lab=dp}
 C {devices/lab_pin.sym} 380 60 0 1 {name=l7 sig_type=std_logic lab=dp}
 N 380 0 480 0 {lab=vdd}
 C {devices/lab_pin.sym} 480 0 0 1 {name=l8 sig_type=std_logic lab=vdd}
-T {1.5 um2 for matching, narrow for little
-gate leakage; the comparators copy it} 300 78 0 0 0.25 0.25 {layer=8}
+T {0.6 um2: 2.8 mV sigma, a third of the
+gate current of 10 um; the comparators copy it} 300 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 250 0 0 {name=xcas
 l=1u
 w=0.6u
@@ -71,12 +71,12 @@ N 380 280 380 310 {lab=vdiff}
 C {devices/lab_pin.sym} 380 310 0 1 {name=l11 sig_type=std_logic lab=vdiff}
 N 380 250 480 250 {lab=vdd}
 C {devices/lab_pin.sym} 480 250 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {40x the master's W/L: dp sits 3 to 5 UT
-below vdd, so the gate current of xin
-no longer follows vdiff} 300 328 0 0 0.25 0.25 {layer=8}
+T {40x the master's W/L at 0.8x its current:
+dp sits about 3.5 UT below vdd, which leaves
+4 UT and 50 mV of ON room above reset at ff_hot} 300 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 500 0 0 {name=xcsc
-l=1u
-w=2u
+l=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -90,8 +90,9 @@ N 380 530 380 560 {lab=cs}
 C {devices/lab_pin.sym} 380 560 0 1 {name=l15 sig_type=std_logic lab=cs}
 N 380 500 480 500 {lab=vss}
 C {devices/lab_pin.sym} 480 500 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {self-cascode, 16x the W/L of xcs: keeps
-the current flat as the output moves} 300 578 0 0 0.25 0.25 {layer=8}
+T {self-cascode, 16x the W/L of xcs, and long:
+3 %/V of output conductance, so the twin's
+current holds while vtw falls} 300 578 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 750 0 0 {name=xcs
 l=8u
 w=1u
@@ -110,15 +111,15 @@ N 380 750 480 750 {lab=vss}
 C {devices/lab_pin.sym} 480 750 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {8 um2: current-source mismatch} 300 828 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=xsw
-l=2u
+l=4u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=""
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ps=@ps ad=@ad pd=@pd"
-as=0.0285p
-ps=0.53u
+as=0.051p
+ps=0.98u
 ad=0.051p
 pd=0.98u
 }
@@ -130,50 +131,29 @@ N 740 30 740 60 {lab=vdiff}
 C {devices/lab_pin.sym} 740 60 0 1 {name=l23 sig_type=std_logic lab=vdiff}
 N 740 0 840 0 {lab=vdd}
 C {devices/lab_pin.sym} 840 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {long: 0.03 pS held off by 0.3 V at ff 70 C,
-yet settles vdiff in under 1 us} 660 78 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 250 0 0 {name=xdm
-l=2u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=""
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ps=@ps ad=@ad pd=@pd"
-as=0.0285p
-ps=0.53u
-ad=0.051p
-pd=0.98u
-}
-N 700 250 660 250 {lab=vdd}
-C {devices/lab_pin.sym} 660 250 0 0 {name=l25 sig_type=std_logic lab=vdd}
-N 740 220 740 190 {lab=vfl}
-C {devices/lab_pin.sym} 740 190 0 1 {name=l26 sig_type=std_logic lab=vfl}
-N 740 280 740 310 {lab=vtw}
-C {devices/lab_pin.sym} 740 310 0 1 {name=l27 sig_type=std_logic lab=vtw}
-N 740 250 840 250 {lab=vdd}
-C {devices/lab_pin.sym} 840 250 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {dummy of xswt: vfl sees vtw as vflt does,
+T {4 um: its off channel saturates near 1 fA
+once vtw has moved, so no dummies are needed} 660 78 0 0 0.25 0.25 {layer=8}
 and shares its vfl diffusion with xsw} 660 328 0 0 0.25 0.25 {layer=8}
 T {leakage twin} 1040 -230 0 0 0.4 0.4 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=xc2t
 model=cap_cmim
 w=5e-6
 l=5e-6
-m=4
+m=3
 spiceprefix=""
 }
 N 1100 -30 1100 -60 {lab=vflt}
 C {devices/lab_pin.sym} 1100 -60 0 1 {name=l29 sig_type=std_logic lab=vflt}
 N 1100 30 1100 60 {lab=vtw}
 C {devices/lab_pin.sym} 1100 60 0 1 {name=l30 sig_type=std_logic lab=vtw}
-T {C2t = 4 units: vtw holds 100 ms of
-the twin's leak at 70 C} 1040 78 0 0 0.25 0.25 {layer=8}
+T {C2t = 3 units: vtw falls 0.35 V in 100 ms at
+ff 70 C; at 2 units the current source's output
+conductance leaves 8 mV on vdiff} 1040 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1100 250 0 0 {name=xcx
 model=cap_cmim
 w=5e-6
 l=5e-6
-m=4
+m=3
 spiceprefix=""
 }
 N 1100 220 1100 190 {lab=vtw}
@@ -182,7 +162,7 @@ N 1100 280 1100 310 {lab=vfl}
 C {devices/lab_pin.sym} 1100 310 0 1 {name=l32 sig_type=std_logic lab=vfl}
 T {Cx = C2t: returns the twin's charge to vfl} 1040 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=xint
-l=10u
+l=4u
 w=0.15u
 ng=1
 m=1
@@ -216,8 +196,8 @@ N 1480 250 1580 250 {lab=vdd}
 C {devices/lab_pin.sym} 1580 250 0 1 {name=l40 sig_type=std_logic lab=vdd}
 T {matches xcas} 1400 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 500 0 0 {name=xcstc
-l=1u
-w=2u
+l=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -250,15 +230,15 @@ N 1480 750 1580 750 {lab=vss}
 C {devices/lab_pin.sym} 1580 750 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {matches xcs} 1400 828 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=xswt
-l=2u
+l=4u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=""
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ps=@ps ad=@ad pd=@pd"
-as=0.0285p
-ps=0.53u
+as=0.051p
+ps=0.98u
 ad=0.051p
 pd=0.98u
 }
@@ -271,28 +251,6 @@ C {devices/lab_pin.sym} 1840 60 0 1 {name=l51 sig_type=std_logic lab=vtw}
 N 1840 0 1940 0 {lab=vdd}
 C {devices/lab_pin.sym} 1940 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {matches xsw} 1760 78 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 250 0 0 {name=xdmt
-l=2u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=""
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ps=@ps ad=@ad pd=@pd"
-as=0.0285p
-ps=0.53u
-ad=0.051p
-pd=0.98u
-}
-N 1800 250 1760 250 {lab=vdd}
-C {devices/lab_pin.sym} 1760 250 0 0 {name=l53 sig_type=std_logic lab=vdd}
-N 1840 220 1840 190 {lab=vflt}
-C {devices/lab_pin.sym} 1840 190 0 1 {name=l54 sig_type=std_logic lab=vflt}
-N 1840 280 1840 310 {lab=vdiff}
-C {devices/lab_pin.sym} 1840 310 0 1 {name=l55 sig_type=std_logic lab=vdiff}
-N 1840 250 1940 250 {lab=vdd}
-C {devices/lab_pin.sym} 1940 250 0 1 {name=l56 sig_type=std_logic lab=vdd}
-T {dummy of xsw: vflt sees vdiff as vfl does} 1760 328 0 0 0.25 0.25 {layer=8}
 T {estimated route capacitance} -60 1030 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/cap_cpara.sym} 0 1120 0 0 {name=cw_vfl
 model=cparasitic

@@ -9,72 +9,95 @@ output vtw returns the leaked charge to vfl through Cx = C2t. What is left on vd
 difference between the two nodes' currents, and the twin's output must stay in its range while
 it integrates its own leak.
 
+All figures below are from the schematic, each from the `signoff sim` command named with it.
+
 ## Devices on each node
 
-Each floating node carries three devices.
+Each floating node carries two devices.
 
 | device | on vfl | on vflt | terminals at the reset level |
 |---|---|---|---|
-| input pFET, 0.15 x 10 um | xin | xint | gate on the node, drain held 3 to 5 UT below vdd by the cascode |
-| reset switch, 0.15 x 2 um | xsw (to vdiff) | xswt (to vtw) | gate at vdd, well at vdd |
-| dummy switch, 0.15 x 2 um | xdm (to vtw) | xdmt (to vdiff) | gate at vdd, well at vdd |
+| input pFET, 0.15 x 4 um | xin | xint | gate on the node, drain held about 3.5 UT below vdd by the cascode |
+| reset switch, 0.15 x 4 um | xsw (to vdiff) | xswt (to vtw) | gate at vdd, well at vdd |
 
-The switch and its dummy share one p+ diffusion on the node. In these models that saves almost
-nothing (0.03 fA), because the junction current of a small diffusion comes from its gate edge,
-which scales with the width and is not shared.
+The first twin also had a dummy switch on each node (vfl to vtw, vflt to vdiff), so that both
+nodes saw the moving vtw through one off channel. We dropped them. The dummy's own leak on the
+node is as large as the switch's (about 115 fA at ff and 70 C), while the channel current it
+was there to match saturates once vtw is 3 UT away from the node: a probe of a lone off switch at
+ff, 70 C and 1.08 V gave 2.3 fA for L = 2 um, 1.1 fA for 4 um and 0.45 fA for 10 um. With 4 um
+switches the leakage bench shows the twin's switch passing 0.3 to 1 fA less once vtw is 0.3 V
+down (column "switch, vtw low"), which is what is left uncancelled.
+
+The gate current of the input follows the inversion charge under its gate, so it grows with L at
+a fixed current. A probe of a lone 0.15 um wide pFET at ff, 70 C, 1.08 V, drain 157 mV below its
+source, gave these gate currents (fA) and Vsg (mV):
+
+| L | 2 nA | 4 nA | 6 nA |
+|---|---|---|---|
+| 1 um | 44 (159) | 59 (187) | 70 (203) |
+| 2 um | 59 (181) | 80 (209) | 95 (226) |
+| 4 um | 90 (205) | 128 (235) | 160 (254) |
+| 6 um | 127 (221) | 193 (253) | 251 (274) |
+| 10 um | 230 (243) | 380 (279) | 519 (303) |
+
+We use 4 um at 8 nA at ff_hot. It reaches the Vsg that the switch and the cascode need (see
+below) with less than half the gate current of the 10 um device at the same Vsg. Its drain
+dependence is not negligible (231 fA at a drain 113 mV below vdd against 205 fA at 171 mV), which
+is why both inputs stay cascoded.
 
 ## Currents at the reset level
 
-The leakage bench solves the pixel in reset, then biases copies of the six devices at the node
+The leakage bench solves the pixel in reset, then biases copies of the devices at the node
 voltages it found, with the switches' gates at vdd, and prints each device's current into its
-node. Currents are in fA, positive into the node (vdiff falls, toward OFF). The command is
-`signoff sim signoff/pixel.toml leakage --corner C` for the nominal corners and
-`signoff sim signoff/pixel.toml leakage --corner C --at temp=70 --at vdd=1.08` for the row 4
-conditions, on the schematic.
+node. Currents are in fA, positive into the node (vdiff falls, toward OFF). The commands are
+`signoff sim signoff/pixel.toml leakage --corner C` and, for the row 4 conditions,
+`signoff sim signoff/pixel.toml leakage --corner C --at temp=70 --at vdd=1.08`.
 
-| condition | Vsg of input | input | switch | dummy | total on vfl | total on vflt |
+| condition | Vsg of input | Vds of input | input | switch | switch, vtw low | total on vfl |
 |---|---|---|---|---|---|---|
-| tt, 25 C, 1.2 V | 361 mV | 161 | 14.9 | 14.9 | 191 | 191 |
-| ss_cold, 0 C, 1.08 V | 442 mV | 110 | 3.8 | 3.8 | 118 | 118 |
-| ff_hot, 70 C, 1.32 V | 307 mV | 552 | 130 | 130 | 812 | 812 |
-| tt, 70 C, 1.08 V | 338 mV | 188 | 83 | 83 | 354 | 354 |
-| ss, 70 C, 1.08 V | 403 mV | 106 | 77 | 77 | 259 | 259 |
-| ff, 70 C, 1.08 V | 306 mV | 545 | 129 | 129 | 803 | 803 |
+| tt, 25 C, 1.2 V | 351 mV | 100 mV | 70 | 14.4 | 14.1 | 85 |
+| ss_cold, 0 C, 1.08 V | 432 mV | 107 mV | 38 | 3.7 | 3.4 | 42 |
+| ff_hot, 70 C, 1.32 V | 279 mV | 101 mV | 233 | 119 | 118 | 352 |
+| tt, 70 C, 1.08 V | 324 mV | 114 mV | 81 | 80 | 80 | 161 |
+| ss, 70 C, 1.08 V | 389 mV | 131 mV | 39 | 74 | 74 | 113 |
+| ff, 70 C, 1.08 V | 279 mV | 102 mV | 231 | 119 | 118 | 350 |
 
-The input's gate current dominates. It is gate-to-channel tunnelling, so it follows the
-inversion charge under the gate, which for a fixed current grows with L squared: the 10 um
-input passes about 100 fA per nA of I_diff at 70 C. It is nearly independent of temperature,
-which is why even tt at 25 C puts 190 fA on each node. The switch current is mostly the p+
-junction and gate-edge current of the diffusion on the node, and grows with temperature.
+The switch current is the gate-edge tunnelling and p+ junction current of its node-side
+diffusion. Both scale with the width along the gate edge, so neither the length nor the
+diffusion area changes it (a probe with as = 0 gave the same 115 fA).
 
-## What follows for drift and hold time
+## Hold time and range of the twin
 
-Without the twin, vdiff would move by I t / C2. With OFF about 23 mV away, the single-ended
-node trips OFF after t = 23 mV x C2 / I. The twin's output moves by I t / C2t in the same time,
-downward, and its range reaches from the reset level to the knee of its self-cascoded current
-source, about 0.2 V. C2 is 38.3 fF typical, 34.5 fF at bcs and 42.1 fF at wcs, and C2t is four
-units.
+vtw falls by I t / C2t. Its range reaches from 4 UT below the cascode's source (the top, where
+the reset level also sits) down to 4 UT above the self-cascode's middle node. The top sets the
+input's Vsg at ff_hot: Vsg must exceed the input's Vds, plus 4 UT, plus the 50 mV that vdiff
+rises to trip ON. With i_casp at 0.8 i_diff the input's Vds is about 100 mV at ff_hot, so 8 nA
+(Vsg 279 mV) leaves about 50 mV. The earlier i_casp of 2.4 i_diff put Vds at 171 mV, and the
+top edge then lay above the reset level.
 
-| condition | single-ended trip time | vtw after 100 ms | twin hold to 0.2 V |
+C2t = Cx is three units. With 350 fA at ff and 70 C, vtw falls 0.35 V in 100 ms into three units
+at bcs (103 fF) and 0.5 V into two. The drift bench with two units gave 8.1 mV at ff, 70 C,
+1.08 V, just over the 8 mV limit, because the twin's current, and with it the gate current of
+its input, falls as vtw moves. Three units halve that. The capacitor array then holds 27 units,
+two more than a 5 x 5 core.
+
+## Drift
+
+The drift bench (`signoff sim signoff/pixel.toml drift --corner C --at temp=70 --at vdd=1.08`,
+and `--corner ff_hot` alone) runs 100 ms of constant 20 pA from a released reset.
+
+| condition | drift_mv | twin_margin_mv | vfl_fa |
 |---|---|---|---|
-| tt, 25 C, 1.2 V | 4.6 ms | -125 mV | 510 ms |
-| ss_cold, 0 C, 1.08 V | 8.2 ms | -70 mV | 630 ms |
-| ff_hot, 70 C, 1.32 V | 1.0 ms | -590 mV | 140 ms |
-| tt, 70 C, 1.08 V | 2.5 ms | -230 mV | 235 ms |
-| ss, 70 C, 1.08 V | 3.7 ms | -155 mV | 310 ms |
-| ff, 70 C, 1.08 V | 1.0 ms | -580 mV | 100 ms |
+| tt, 70 C, 1.08 V | 3.13 | 95.5 | -1.19 |
+| ss, 70 C, 1.08 V | 1.15 | 142.9 | +0.17 |
+| ff, 70 C, 1.08 V | 2.31 | 66.4 | -0.79 |
 
-Note that even at tt a single-ended node would trip within a threshold trial, so every row
-rests on the twin. The fast corner at 70 C and 1.08 V is the tightest: the twin just holds for
-the 100 ms of row 4. The drift bench measures what the twin leaves on vdiff
-(`signoff sim signoff/pixel.toml drift --corner C`, with the same `--at` for row 4), and its
-twin_margin_mv is the measured form of the last column.
+Note that the deck sets reltol = 1e-5. At the benches' reltol of 1e-3 the same circuit read
+10.7 mV at tt, 70 C and 1.08 V, against 3.13 mV at 1e-5: the integration error on a node that
+carries a few hundred fA is as large as the residual.
 
-## Residual
-
-The two nodes see the same currents only while their devices sit at the same voltages. As vtw
-falls, the twin's current source and cascode lose a little output resistance, the twin's input
-current drops by a fraction of a percent, and its gate current, which follows the inversion
-charge, drops by a few percent. At ff and 70 C that leaves about 20 fA uncancelled. Mismatch
-adds to it: the input's gate current follows its current, so the current sources' mismatch
-(about 3.5 % sigma for 1 x 8 um) reaches the leak almost one for one.
+Two things remain in the residual. The twin's current source has a finite output resistance, so
+its current drops as vtw falls and its input passes less gate current than the signal's. The
+self-cascode's upper device is therefore 8 x 4 um, which cuts the output conductance from about
+10 %/V (2 x 1 um) to 3 %/V. Mismatch adds to it: the gate current follows the input's current,
+so the current sources' mismatch reaches the leak almost one for one.
