@@ -54,6 +54,12 @@ xmoffc vb_off vb_off vb_off_low 0 sg13_lv_nmos w=8u l=4u mm_ok=0
 xmoff vb_off_low vb_off 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
 ibrefr vbias vb_refr {i_refr}
 xmrefr vb_refr vb_refr 0 0 sg13_lv_nmos w=0.5u l=4u mm_ok=0
+* the other bias lines feed the array too
+cbdiff vb_diff 0 10p
+cbcasp vcasp 0 10p
+cbon vb_on 0 10p
+cboff vb_off 0 10p
+cbrefr vb_refr 0 10p
 rvs vs vs_src 1k
 vvs vs_src 0 {v_s}
 
