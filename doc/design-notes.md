@@ -116,10 +116,42 @@ self-cascoded (2 x 1 um over 1 x 8 um), which brought the residual to about 22 f
 of C2t could not hold for 100 ms (leakage, drift). Four units held it, but only just, and the
 input's gate current dominates every other device on the node (doc/leakage.md).
 
-### Reset settling slowed by the long switch
+### Reset settling read late
 
-With 0.15 x 2 um reset switches and the twin, reset_settle went from 1.5 us to 26 us at tt
-(reset_settle), against the 5 us budget. See the later note on the reset for the cause.
+With 0.15 x 2 um reset switches and the twin, reset_settle read 26 to 29 us at tt against the
+5 us budget. About 23 us of that was the bench: rst_b follows the slow refractory ramp, so it
+starts to open the switch several us before rst falls, and the level read "2 us before rst
+falls" was already 2 mV off the held one. The bench now reads the held level when rst_b has
+risen by 10 mV. The 6.6 us left was real: the twin's mode (vfl against vtw, through Cx, between
+two diode-connected nodes at 2 nA). With 4 nA in each half and the comparators' smaller gates on
+vdiff it reads 3.1 us at tt, 2.1 us at ss_cold and 1.6 us at ff_hot (reset_settle).
+
+### Leakage twin, second pass
+
+- The leakage bench's device copies were still 10 um inputs after the cell had moved to 4 um, so
+  it read 317 fA where the input passes about 160 fA. Its copies now follow the cell.
+- With I_diff at 6 nA and the cascode bias at 2.4 I_diff, the twin's output started below the
+  top of its range at ff_hot (twin margin -5 mV at the start of the hold). The cascode bias is
+  now 0.8 I_diff, which puts the inputs' drains about 100 mV below vdd, and ff_hot runs 8 nA.
+- With a 2 x 1 um upper device in each self-cascoded source the twin's input Vsg moved 3.3 mV as
+  vtw fell, and drift at ff, 70 C, 1.08 V read 21 mV. An 8 x 4 um upper device cuts the output
+  conductance from about 10 %/V to 3 %/V, and the same case reads 2.3 mV.
+- The drift figures at the benches' reltol of 1e-3 were integration error: tt, 70 C, 1.08 V read
+  10.7 mV at 1e-3 and 3.1 mV at 1e-5. The drift deck sets a tighter reltol.
+- The dummy switches doubled the leak on each node (each passes about 115 fA at ff and 70 C,
+  as much as the switch), while the channel current they were there to match is 1.1 fA for a
+  4 um switch once vtw has moved 3 UT. They were taken out, and C2t = Cx went from two units to
+  three: with two, drift at ff, 70 C, 1.08 V read 8.1 mV.
+- One OFF ratio for every corner put OFF at 3.25 % at ff_hot, where the reset switch injects
+  more, and the -3 % ramp then fired nothing. I_off is 1.25 I_diff at ff_hot and 1.5 I_diff
+  elsewhere.
+
+### Diffamp step bench
+
+The first step bench drove vsf from a bench follower at 20 nA. Holding vsf that hard changes how
+the reset switch's charge splits when it opens, and at tt and ff_hot the pixel then fired a
+request right at the release, so the bench gave no figure. The fast source now joins vsf
+through 1 Mohm and 100 pF at 1.5 ms, after the reset has settled.
 
 ### Threshold search
 
