@@ -1,0 +1,44 @@
+* Drift of vdiff and the twin's range over 100 ms of constant light, for a .control block.
+* The deck defines c2 (one unit of C2) and ut (the thermal voltage as a node).
+save v(vdd) v(ack) v(nreq_on) v(nreq_off) v(ut) v(xdut.vdiff) v(xdut.xda.vtw) v(xdut.xda.dpt) v(xdut.xda.cst)
+tran 1u 101m 0 20u
+let win_from = 1m
+let win_to = 101m
+.include events.spice
+let events = on_events + off_events
+set requests = "$&events"
+* a request that never ends keeps ack, and so the reset, asserted to the end
+let held = vecmin((v(ack) gt v(vdd)/2)*(time ge 1.05m) + (time lt 1.05m))
+set held = "$&held"
+
+linearize v(xdut.vdiff) v(xdut.xda.vtw) v(xdut.xda.dpt) v(xdut.xda.cst) v(ut)
+let vd = v(xdut.vdiff)
+let vtw = v(xdut.xda.vtw)
+
+* settled level: the switch has opened and the twin's injection has come back through Cx
+let early = (time ge 1.05m) and (time lt 1.1m)
+let v_settled = mean(vd*early)/mean(early)
+let late = (time ge 100.5m) and (time le 101m)
+let v_end = mean(vd*late)/mean(late)
+let after = time ge 1.05m
+let drift_mv = 1e3*vecmax(abs(vd - v_settled)*after)
+
+* the twin's range: its pFET cascode and its nFET self-cascode each keep 4 UT across them
+let to_top = v(xdut.xda.dpt) - 4*v(ut) - vtw
+let to_bottom = vtw - v(xdut.xda.cst) - 4*v(ut)
+let edge = to_top*(to_top lt to_bottom) + to_bottom*(to_top ge to_bottom)
+let twin_margin_mv = 1e3*vecmin(edge*after + 10*(1 - after))
+
+* net current into vfl from the drift of vdiff, + toward ON (vdiff rising)
+let t_span = 100.5m - 1.05m
+let vfl_fa = 1e15*c2*(v_end - v_settled)/t_span
+
+if $requests > 0
+  echo "drift: $requests requests in the 100 ms, so vdiff was reset and gives no drift"
+end
+if $held > 0
+  echo "drift: ack stays asserted after the release, so the switch never opened"
+end
+if ($requests = 0) and ($held = 0)
+  print drift_mv twin_margin_mv vfl_fa
+end
