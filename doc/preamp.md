@@ -22,8 +22,21 @@ resistance. With kn and kp both near 0.8 it is close to 2. Were the two pFETs in
 n-well at vdd, the upper one's back-gate effect would give A = kn (1 + kp) / kp^2 instead, about
 2.3 at kappa = 0.73, at the cost of 0.1 to 0.15 V more headroom at the slow, cold corner.
 
-The preamp bench measures both sides. gain_kappa takes kn and kp as d ln I / dVg x UT of copies
-of the preamplifier's own devices at its operating point, and gain_sim is -d vpre / d vpr of the
-pixel itself. At tt (schematic, `signoff sim signoff/pixel.toml preamp --corner tt`) kn = 0.821
-and kp = 0.80, gain_kappa = 2.05 and gain_sim = 1.97: the Early effect of the nFET costs the 4 %
-between them.
+The preamp bench measures both sides. gain_kappa takes kn from a gate sweep of a copy of the
+preamplifier cell held at the pixel's levels, and the stack's 1/kp1 + 1/kp2 from a sweep of vpre
+on a second copy, so the sizes come from the cell itself. gain_sim is -d vpre / d vpr of the
+pixel. The figures below are from the schematic, `signoff sim signoff/pixel.toml preamp --corner
+C`, and the own rows hold gain_sim between 1.8 and 2.4 and within 10 % of gain_kappa.
+
+| corner | kn | 1/kp1 + 1/kp2 | gain_kappa | gain_sim |
+|---|---|---|---|---|
+| tt | 0.719 | 2.75 | 1.98 | 1.99 |
+| ss_cold | 0.788 | 2.64 | 2.08 | 2.08 |
+| ff_hot | 0.705 | 2.69 | 1.90 | 1.89 |
+
+The devices are short on purpose. The nFET is eight 2.4/0.13 segments in series and each diode is
+8/0.13 in two fingers: minimum-length devices have the lowest kappa of the kit's lv devices,
+which lifts 2 kn/kp to about 2, while long 2/0.5 diodes gave only 1.47 at ff_hot. The wide
+segments give flicker noise some gate area, and the Vs of each corner sets the current (about
+2.4 nA at tt, 70 pA at ss_cold and 34 nA at ff_hot at 20 pA) so that the diodes stay saturated
+at ff_hot and the nFET keeps its Vds at ss_cold.
