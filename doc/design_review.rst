@@ -39,3 +39,69 @@ the run named in each row).
        injection moved vdiff by 0.5 mV toward OFF at tt. The row itself is not measured yet,
        because the ON staircase fires no ON request (listed in signoff/pending).
      - threshold bench (reset_margin_mv); r3_reset_between
+
+Second round: the floating node after the first cut
+---------------------------------------------------
+
+The first cut measured what the plan had only estimated, so the plan was changed (a leakage
+twin, a pFET reset switch, a front end budgeted at ff and ss together, one dominant pole near
+100 Hz) and read again. The cases below are the faults of that reading. Their figures, from the
+schematic, are in the review table (doc/review.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 40 28
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R12. The input pFET's gate current depends on its drain voltage (about 0.3 pS for a
+       0.15 x 4 um device at ff 70 C). On the signal side that conductance lies across C2 and
+       high-passes the ramp; on the twin's side the drain follows vtw, so the charge that Cx
+       returns falls short.
+     - High
+     - Both inputs are cascoded (0.6 x 1 um pFETs on vcasp), so each input's drain sits about
+       100 mV below vdd whatever its output does, and its gate current is a plain leak that
+       the twin cancels. The inputs are 0.15 x 4 um rather than the first plan's 10 um: at the
+       same Vsg the shorter input passes half the gate current (doc/leakage.md).
+     - drift (drift_row4, drift_hot), ramp (r2_ramp_off at ff_hot), leak (r4_no_leak_event)
+   * - R13. The twin's output runs out of range: with the gate currents of the input and the
+       switch diffusions, vtw falls by volts per second at 70 C, and a staircase threshold
+       measurement (0.12 to 0.97 s) outlasts its hold.
+     - High
+     - Thresholds are measured with single steps from a fresh reset (threshold bench, 20 ms
+       windows), so no window is longer than the 100 ms of row 4 and the ramp. C2t = Cx is
+       three units (two units left 8.1 mV of drift at ff, 70 C, 1.08 V). Each current source is
+       self-cascoded with an 8 x 4 um upper device, so that the twin's current, and with it its
+       input's gate current, barely moves as vtw falls.
+     - drift (twin_margin, twin_margin_hot), threshold at ff_hot
+   * - R14. The front end can't be fixed at ff alone: at ff 70 C the feedback nFET needs a
+       negative Vgs for 20 pA, while raising vpd raises vpr at ss_cold and starves the
+       preamplifier's Vds at 200 pA.
+     - High
+     - Series stacks of minimum-length segments keep their halo Vt (amplifier six 1/0.13
+       segments, feedback sixteen 0.6/0.13 segments, preamplifier eight 2.4/0.13 segments), and
+       the photoreceptor current and Vs are set per corner (500 nA and 0.26 V at ff_hot, 30 nA
+       and 0.51 V at ss_cold). The headroom bench prints vpr and its margin in UT.
+     - headroom (r5_preamp_vds, front_end_margin), steps at ff_hot
+   * - R15. With mismatch the twin's dummy switches leave a residual current and a conductance of
+       either sign, and a negative one runs the node away.
+     - Medium
+     - The dummies were built, measured and taken out: each added as much leak to its node as
+       the switch (about 115 fA at ff 70 C), while the channel current it matched is about
+       1 fA for a 0.15 x 4 um switch held off by 0.28 V. The switch's own off conductance is
+       kept small instead (a long switch, Vsg of the input 0.28 V at ff_hot), and the drift
+       bench runs on the mismatch samples of row 3.
+     - drift_mismatch, r3_off_sigma, r3_reset_between
+   * - R16. Nothing set a pole near 100 Hz: the follower at 6 to 10 nA sat at tens of kHz, and
+       shot noise over the photoreceptor's band reached 0.8 % rms.
+     - High
+     - The follower runs at 15 pA into C1, one dominant pole at 88 to 98 Hz at every corner,
+       with an own row on the upper end (150 Hz). The follower then slews slowly, so the
+       startup bench holds its power-on reset for 60 ms (the front end settles in 49 to 54 ms).
+       The full-band noise is still above its own row: the photodiode's and the feedback's
+       shot noise and the follower's channel noise on C1 are about 0.28 % together, and the
+       differencing amplifier adds its own in reset.
+     - bandwidth (r5_bandwidth, bandwidth_max), noise (noise_wide, s_noise), startup
+       (startup_idle)

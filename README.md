@@ -11,15 +11,22 @@ request, acknowledge and reset gates are transistors too.
 ```
  bench                   pixel (cells/pixel.spice above the xschem leaves in cells/)
  Iph+Idark, 100 fF
-  |  vb_pr vcas           vs               vb_sf           vb_diff            vb_on vb_off vb_refr
-  |    |    |             |                  |                |                   |     |     |
-  +-pd-[photoreceptor]-vpr-[preamp]--vpre--[sf]--vsf--[diffamp C1=20u C2=1u]--vdiff--[cmp_aer]--> nreq_on
-                                                              ^ rst, rst_b            |  ^      --> nreq_off
-                                                              +-----------------------+  ack <-- bench, 2 us
+  |  vb_pr vcas           vs               vb_sf        vb_diff vcasp              vb_on vb_off vb_refr
+  |    |    |             |                  |             |     |                   |     |     |
+  +-pd-[photoreceptor]-vpr-[preamp]--vpre--[sf]--vsf--[diffamp C1=20u C2=1u, twin]--vdiff--[cmp_aer]--> nreq_on
+                                                              ^ rst_b                       |  ^      --> nreq_off
+                                                              +-----------------------------+  ack <-- bench, 2 us
 ```
 
 Brighter light raises vpr, lowers vpre and vsf, and raises vdiff, so an ON event is vdiff rising
 above its reset level.
+
+The differencing amplifier's floating node is where this kit bites. Its thin-oxide devices put a
+few hundred fA on the node at 70 C (gate tunnelling of the input, edge and junction current of
+the reset switch), far more than a 100 ms hold allows. So the amplifier carries a leakage twin: a
+signal-free copy whose floating node sees the same devices at the same voltages, and whose output
+returns the charge it collects to the signal's node through Cx = C2t. doc/leakage.md gives each
+device's current and what the twin leaves.
 
 | pin | direction | what it is |
 |---|---|---|
@@ -28,6 +35,7 @@ above its reset level.
 | vb_pr, vcas | bias | photoreceptor load (pFET gate) and cascode gate |
 | vs | bias | preamplifier source, which sets its current |
 | vb_sf, vb_diff | bias | follower and differencing-amplifier currents |
+| vcasp | bias | gate of the differencing amplifier's input cascodes, a few UT below the inputs' source |
 | vb_on, vb_off | bias | comparator currents: I_on < I_diff < I_off |
 | vb_refr | bias | refractory current |
 | ack | in | acknowledge, active high; the pixel is held in reset while it is high |
