@@ -5,9 +5,9 @@
 vlight light 0 dc 1
 
 * The floating nodes carry a few hundred fA and the residual is a few fA, so the integration
-* error at the benches' reltol of 1e-3 is as large as what we measure (ff, 70 C, 1.08 V: 1.5 mV
-* at 1e-3, 3.1 mV at 1e-4, 2.3 mV at 1e-5). 1e-5 takes over 20 minutes at ff_hot.
-.options reltol=1e-4 vntol=1e-8
+* error at a looser reltol is as large as what we measure: at ff_hot, drift_mv reads 5.0, 6.0,
+* 6.6 and 3.8 mV at 1e-3, 3e-4, 1e-4 and 1e-5, and vfl_fa +1.3, +2.1, +2.3 and +0.6 fA.
+.options reltol=1e-5 vntol=1e-8
 
 * one unit cap_cmim, 5 um x 5 um, at the corner's capacitance per area and per edge
 .csparam c2 = {25*cap_carea + 20*40e-18}

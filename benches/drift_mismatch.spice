@@ -4,7 +4,7 @@
 
 vlight light 0 dc 1
 
-* The samples spread by several mV, so the 1 mV that reltol = 1e-3 costs here (ff, 70 C,
+* The samples spread by several mV, so the 1 to 2 mV that reltol = 1e-3 costs here (ff, 70 C,
 * 1.08 V: 1.5 mV nominal against 2.3 mV at 1e-5) does not change the verdict, and each sample
 * runs in seconds instead of minutes.
 .options reltol=1e-3 vntol=1e-8
