@@ -6,6 +6,7 @@
 vlight light 0 pwl(0 1 2m 1 2.01m {1 + step/100})
 
 .control
+* reset clears the save list, so each run names its vectors again
 save v(vdd) v(ack) v(nreq_on) v(nreq_off)
 let win_from = 2m
 let win_to = 22m
@@ -17,6 +18,7 @@ set down6_on = "$&on_events"
 
 alterparam step=10
 reset
+save v(vdd) v(ack) v(nreq_on) v(nreq_off)
 tran 1u 22m 0 10u
 .include events.spice
 set up10_on = "$&on_events"
@@ -24,6 +26,7 @@ set up10_off = "$&off_events"
 
 alterparam step=1
 reset
+save v(vdd) v(ack) v(nreq_on) v(nreq_off)
 tran 1u 22m 0 10u
 .include events.spice
 let either = on_events + off_events
@@ -31,6 +34,7 @@ set up1_events = "$&either"
 
 alterparam step=-1
 reset
+save v(vdd) v(ack) v(nreq_on) v(nreq_off)
 tran 1u 22m 0 10u
 .include events.spice
 let either = on_events + off_events
