@@ -40,7 +40,8 @@ cbsf vb_sf 0 10p
 * carries i_diff whatever its output voltage
 ibdiff vbias vb_diff {i_diff}
 xmdiffc vb_diff vb_diff vb_diff_low 0 sg13_lv_nmos w=8u l=4u mm_ok=0
-xmdiff vb_diff_low vb_diff 0 0 sg13_lv_nmos w=1u l=8u mm_ok=0
+xmdiff vb_diff_low vb_diff vb_diff_seg 0 sg13_lv_nmos w=2u l=8u mm_ok=0
+xmdiff2 vb_diff_seg vb_diff 0 0 sg13_lv_nmos w=2u l=8u mm_ok=0
 * input cascodes of the differencing amplifier: this weak diode at 0.8 i_diff sits further below
 * vdd than the 40 times stronger cascodes, so the inputs' drains sit about 3.5 UT below vdd
 ibcasp vcasp 0 {i_casp}

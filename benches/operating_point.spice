@@ -16,8 +16,9 @@
 .param i_diff = {corner_id == 2 ? 8n : 4n}
 .param i_casp = {0.8*i_diff}
 .param i_on = {i_diff/6}
-* OFF sits nearer reset at ff_hot, where the switch injects more, so that the -3 % ramp trips
-.param i_off = {(corner_id == 2 ? 1.25 : 1.5)*i_diff}
+* OFF sits about 2 % from reset. At ff_hot it sits further out, because there the leak that the
+* twin's mismatch leaves moves vdiff by up to 15 mV toward OFF within a 20 ms trial.
+.param i_off = {(corner_id == 2 ? 1.77 : 1.68)*i_diff}
 
 * refractory time
 .param i_refr = {corner_id == 2 ? 1.25n : 0.5n}

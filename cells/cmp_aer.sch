@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} -1780 310 0 1 {name=l7 sig_type=std_logic lab=vss}
 N -1780 250 -1680 250 {lab=vss}
 C {devices/lab_pin.sym} -1680 250 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {lower half of the self-cascode,
-as xcs in the diffamp} -1860 328 0 0 0.25 0.25 {layer=8}
+1 x 8 um like its master} -1860 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1440 0 0 0 {name=xpoff2
 l=4u
 w=0.15u
@@ -86,7 +86,7 @@ C {devices/lab_pin.sym} -1420 310 0 1 {name=l111 sig_type=std_logic lab=vss}
 N -1420 250 -1320 250 {lab=vss}
 C {devices/lab_pin.sym} -1320 250 0 1 {name=l112 sig_type=std_logic lab=vss}
 T {lower half of the self-cascode,
-as xcs in the diffamp} -1500 328 0 0 0.25 0.25 {layer=8}
+1 x 8 um like its master} -1500 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1080 0 0 0 {name=xpoff3
 l=4u
 w=0.15u
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} -1060 310 0 1 {name=l119 sig_type=std_logic lab=vss}
 N -1060 250 -960 250 {lab=vss}
 C {devices/lab_pin.sym} -960 250 0 1 {name=l120 sig_type=std_logic lab=vss}
 T {lower half of the self-cascode,
-as xcs in the diffamp} -1140 328 0 0 0.25 0.25 {layer=8}
+1 x 8 um like its master} -1140 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 0 0 0 {name=xpoff4
 l=4u
 w=0.15u
@@ -158,7 +158,7 @@ C {devices/lab_pin.sym} -700 310 0 1 {name=l127 sig_type=std_logic lab=vss}
 N -700 250 -600 250 {lab=vss}
 C {devices/lab_pin.sym} -600 250 0 1 {name=l128 sig_type=std_logic lab=vss}
 T {lower half of the self-cascode,
-as xcs in the diffamp} -780 328 0 0 0.25 0.25 {layer=8}
+1 x 8 um like its master} -780 328 0 0 0.25 0.25 {layer=8}
 T {OFF comparator: one instance a copy, so each copy
 draws its own mismatch; four average to half a copy's sigma} -1860 -160 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1800 500 0 0 {name=xpon1
@@ -196,7 +196,7 @@ C {devices/lab_pin.sym} -1780 810 0 1 {name=l35 sig_type=std_logic lab=vss}
 N -1780 750 -1680 750 {lab=vss}
 C {devices/lab_pin.sym} -1680 750 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {lower half of the self-cascode,
-as xcs in the diffamp} -1860 828 0 0 0.25 0.25 {layer=8}
+1 x 8 um like its master} -1860 828 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1440 500 0 0 {name=xpon2
 l=4u
 w=0.15u
@@ -232,7 +232,7 @@ C {devices/lab_pin.sym} -1420 810 0 1 {name=l135 sig_type=std_logic lab=vss}
 N -1420 750 -1320 750 {lab=vss}
 C {devices/lab_pin.sym} -1320 750 0 1 {name=l136 sig_type=std_logic lab=vss}
 T {lower half of the self-cascode,
-as xcs in the diffamp} -1500 828 0 0 0.25 0.25 {layer=8}
+1 x 8 um like its master} -1500 828 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -1080 500 0 0 {name=xpon3
 l=4u
 w=0.15u
@@ -268,7 +268,7 @@ C {devices/lab_pin.sym} -1060 810 0 1 {name=l143 sig_type=std_logic lab=vss}
 N -1060 750 -960 750 {lab=vss}
 C {devices/lab_pin.sym} -960 750 0 1 {name=l144 sig_type=std_logic lab=vss}
 T {lower half of the self-cascode,
-as xcs in the diffamp} -1140 828 0 0 0.25 0.25 {layer=8}
+1 x 8 um like its master} -1140 828 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} -720 500 0 0 {name=xpon4
 l=4u
 w=0.15u
@@ -304,7 +304,7 @@ C {devices/lab_pin.sym} -700 810 0 1 {name=l151 sig_type=std_logic lab=vss}
 N -700 750 -600 750 {lab=vss}
 C {devices/lab_pin.sym} -600 750 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {lower half of the self-cascode,
-as xcs in the diffamp} -780 828 0 0 0.25 0.25 {layer=8}
+1 x 8 um like its master} -780 828 0 0 0.25 0.25 {layer=8}
 T {ON comparator: one instance a copy, so each copy
 draws its own mismatch; four average to half a copy's sigma} -1860 340 0 0 0.3 0.3 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=xi1p
@@ -523,22 +523,6 @@ N 720 1280 720 1310 {lab=vss}
 C {devices/lab_pin.sym} 720 1310 0 1 {name=l66 sig_type=std_logic lab=vss}
 T {4 x 4 um, 25 fF: with i_refr it sets
 the refractory time} 660 1328 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1000 0 0 {name=xi5p
-l=0.13u
-w=0.15u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=""
-}
-N 1060 1000 1020 1000 {lab=refr}
-C {devices/lab_pin.sym} 1020 1000 0 0 {name=l67 sig_type=std_logic lab=refr}
-N 1100 970 1100 940 {lab=vdd}
-C {devices/lab_pin.sym} 1100 940 0 1 {name=l68 sig_type=std_logic lab=vdd}
-N 1100 1030 1100 1060 {lab=rst_b}
-C {devices/lab_pin.sym} 1100 1060 0 1 {name=l69 sig_type=std_logic lab=rst_b}
-N 1100 1000 1200 1000 {lab=vdd}
-C {devices/lab_pin.sym} 1200 1000 0 1 {name=l70 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1250 0 0 {name=xi5n
 l=0.13u
 w=0.15u
@@ -555,7 +539,7 @@ N 1100 1280 1100 1310 {lab=vss}
 C {devices/lab_pin.sym} 1100 1310 0 1 {name=l73 sig_type=std_logic lab=vss}
 N 1100 1250 1200 1250 {lab=vss}
 C {devices/lab_pin.sym} 1200 1250 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {xi5p/xi5n: minimum size} 1020 1328 0 0 0.25 0.25 {layer=8}
+T {minimum size: closes the switches at once} 1020 1328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1000 0 0 {name=xi6p
 l=0.13u
 w=0.15u
@@ -814,3 +798,65 @@ T {upper half, as xcsc} -1680 700 0 0 0.25 0.25 {layer=8}
 T {upper half, as xcsc} -1320 700 0 0 0.25 0.25 {layer=8}
 T {upper half, as xcsc} -960 700 0 0 0.25 0.25 {layer=8}
 T {upper half, as xcsc} -600 700 0 0 0.25 0.25 {layer=8}
+T {slow release of the reset switches} 1020 1700 0 0 0.3 0.3 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1800 0 0 {name=xslow
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 1060 1800 1020 1800 {lab=pslow}
+C {devices/lab_pin.sym} 1020 1800 0 0 {name=l240 sig_type=std_logic lab=pslow}
+N 1100 1770 1100 1740 {lab=vdd}
+C {devices/lab_pin.sym} 1100 1740 0 1 {name=l241 sig_type=std_logic lab=vdd}
+N 1100 1830 1100 1860 {lab=rst_b}
+C {devices/lab_pin.sym} 1100 1860 0 1 {name=l242 sig_type=std_logic lab=rst_b}
+N 1100 1800 1200 1800 {lab=vdd}
+C {devices/lab_pin.sym} 1200 1800 0 1 {name=l243 sig_type=std_logic lab=vdd}
+T {rst_b's only pull-up, i_refr into the switches'
+gates: they open over several us, so the
+amplifiers take back their channel charge} 1020 1878 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1800 0 0 {name=xpslow
+l=4u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=""
+}
+N 1420 1800 1380 1800 {lab=pslow}
+C {devices/lab_pin.sym} 1380 1800 0 0 {name=l244 sig_type=std_logic lab=pslow}
+N 1460 1770 1460 1740 {lab=vdd}
+C {devices/lab_pin.sym} 1460 1740 0 1 {name=l245 sig_type=std_logic lab=vdd}
+N 1460 1830 1460 1860 {lab=pslow}
+C {devices/lab_pin.sym} 1460 1860 0 1 {name=l246 sig_type=std_logic lab=pslow}
+N 1460 1800 1560 1800 {lab=vdd}
+C {devices/lab_pin.sym} 1560 1800 0 1 {name=l247 sig_type=std_logic lab=vdd}
+T {mirror diode for xslow} 1380 1878 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2050 0 0 {name=xnslow
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 1420 2050 1380 2050 {lab=vb_refr}
+C {devices/lab_pin.sym} 1380 2050 0 0 {name=l248 sig_type=std_logic lab=vb_refr}
+N 1460 2020 1460 1990 {lab=pslow}
+C {devices/lab_pin.sym} 1460 1990 0 1 {name=l249 sig_type=std_logic lab=pslow}
+N 1460 2080 1460 2110 {lab=vss}
+C {devices/lab_pin.sym} 1460 2110 0 1 {name=l250 sig_type=std_logic lab=vss}
+N 1460 2050 1560 2050 {lab=vss}
+C {devices/lab_pin.sym} 1560 2050 0 1 {name=l251 sig_type=std_logic lab=vss}
+T {copy of xrf: i_refr} 1380 2128 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cpara.sym} 1800 1520 0 0 {name=cw_pslow
+model=cparasitic
+C=1f
+}
+N 1800 1490 1800 1460 {lab=pslow}
+C {devices/lab_pin.sym} 1800 1460 0 1 {name=l262 sig_type=std_logic lab=pslow}
+N 1800 1550 1800 1580 {lab=vss}
+C {devices/lab_pin.sym} 1800 1580 0 1 {name=l263 sig_type=std_logic lab=vss}

@@ -90,26 +90,45 @@ N 380 530 380 560 {lab=cs}
 C {devices/lab_pin.sym} 380 560 0 1 {name=l15 sig_type=std_logic lab=cs}
 N 380 500 480 500 {lab=vss}
 C {devices/lab_pin.sym} 480 500 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {self-cascode, 16x the W/L of xcs, and long:
+T {self-cascode, 16x the W/L of xcs and xcs2, and long:
 3 %/V of output conductance, so the twin's
 current holds while vtw falls} 300 578 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 750 0 0 {name=xcs
 l=8u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
 N 340 750 300 750 {lab=vb_diff}
-C {devices/lab_pin.sym} 300 750 0 0 {name=l17 sig_type=std_logic lab=vb_diff}
+C {devices/lab_pin.sym} 300 750 0 0 {name=l300 sig_type=std_logic lab=vb_diff}
 N 380 720 380 690 {lab=cs}
-C {devices/lab_pin.sym} 380 690 0 1 {name=l18 sig_type=std_logic lab=cs}
-N 380 780 380 810 {lab=vss}
-C {devices/lab_pin.sym} 380 810 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 380 690 0 1 {name=l301 sig_type=std_logic lab=cs}
+N 380 780 380 810 {lab=cs2}
+C {devices/lab_pin.sym} 380 810 0 1 {name=l302 sig_type=std_logic lab=cs2}
 N 380 750 480 750 {lab=vss}
-C {devices/lab_pin.sym} 480 750 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {8 um2: current-source mismatch} 300 828 0 0 0.25 0.25 {layer=8}
+C {devices/lab_pin.sym} 480 750 0 1 {name=l303 sig_type=std_logic lab=vss}
+T {2 x 16 um as two segments, 32 um2: its mismatch
+sets the reset level and, through the input's
+gate current, the leak that the twin misses} 300 828 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 750 0 0 {name=xcs2
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 700 750 660 750 {lab=vb_diff}
+C {devices/lab_pin.sym} 660 750 0 0 {name=l304 sig_type=std_logic lab=vb_diff}
+N 740 720 740 690 {lab=cs2}
+C {devices/lab_pin.sym} 740 690 0 1 {name=l305 sig_type=std_logic lab=cs2}
+N 740 780 740 810 {lab=vss}
+C {devices/lab_pin.sym} 740 810 0 1 {name=l306 sig_type=std_logic lab=vss}
+N 740 750 840 750 {lab=vss}
+C {devices/lab_pin.sym} 840 750 0 1 {name=l307 sig_type=std_logic lab=vss}
+T {lower segment of xcs} 660 828 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=xsw
 l=4u
 w=0.15u
@@ -133,7 +152,6 @@ N 740 0 840 0 {lab=vdd}
 C {devices/lab_pin.sym} 840 0 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {4 um: its off channel saturates near 1 fA
 once vtw has moved, so no dummies are needed} 660 78 0 0 0.25 0.25 {layer=8}
-and shares its vfl diffusion with xsw} 660 328 0 0 0.25 0.25 {layer=8}
 T {leakage twin} 1040 -230 0 0 0.4 0.4 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=xc2t
 model=cap_cmim
@@ -214,21 +232,38 @@ C {devices/lab_pin.sym} 1580 500 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {matches xcsc} 1400 578 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1460 750 0 0 {name=xcst
 l=8u
-w=1u
+w=2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
 N 1440 750 1400 750 {lab=vb_diff}
-C {devices/lab_pin.sym} 1400 750 0 0 {name=l45 sig_type=std_logic lab=vb_diff}
+C {devices/lab_pin.sym} 1400 750 0 0 {name=l308 sig_type=std_logic lab=vb_diff}
 N 1480 720 1480 690 {lab=cst}
-C {devices/lab_pin.sym} 1480 690 0 1 {name=l46 sig_type=std_logic lab=cst}
-N 1480 780 1480 810 {lab=vss}
-C {devices/lab_pin.sym} 1480 810 0 1 {name=l47 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1480 690 0 1 {name=l309 sig_type=std_logic lab=cst}
+N 1480 780 1480 810 {lab=cst2}
+C {devices/lab_pin.sym} 1480 810 0 1 {name=l310 sig_type=std_logic lab=cst2}
 N 1480 750 1580 750 {lab=vss}
-C {devices/lab_pin.sym} 1580 750 0 1 {name=l48 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1580 750 0 1 {name=l311 sig_type=std_logic lab=vss}
 T {matches xcs} 1400 828 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 750 0 0 {name=xcst2
+l=8u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 1800 750 1760 750 {lab=vb_diff}
+C {devices/lab_pin.sym} 1760 750 0 0 {name=l312 sig_type=std_logic lab=vb_diff}
+N 1840 720 1840 690 {lab=cst2}
+C {devices/lab_pin.sym} 1840 690 0 1 {name=l313 sig_type=std_logic lab=cst2}
+N 1840 780 1840 810 {lab=vss}
+C {devices/lab_pin.sym} 1840 810 0 1 {name=l314 sig_type=std_logic lab=vss}
+N 1840 750 1940 750 {lab=vss}
+C {devices/lab_pin.sym} 1940 750 0 1 {name=l315 sig_type=std_logic lab=vss}
+T {matches xcs2} 1760 828 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=xswt
 l=4u
 w=0.15u

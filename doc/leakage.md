@@ -81,6 +81,64 @@ at bcs (103 fF) and 0.5 V into two. The drift bench with two units gave 8.1 mV a
 its input, falls as vtw moves. Three units halve that. The capacitor array then holds 27 units,
 two more than a 5 x 5 core.
 
+## Release of the switches
+
+Each reset switch holds about 6 fC of channel charge while it conducts. The twin's switch was
+meant to cancel the signal's, but the two floating nodes carry very different capacitance (vfl
+has C1 and Cx on it, vflt little more than its input's gate), so each switch's charge splits
+differently between its two sides when it opens fast. With rst_b driven by a minimum inverter,
+an edge of about 1 us at ff_hot, vdiff settled above its held level (toward ON) by the amounts
+in the first column below. At ff_hot that was most of the OFF distance, and it grew with the
+supply, so OFF read 2.11 % at 1.32 V and less at 1.08 V.
+
+rst_b now has no pull-up transistor of its own. A pFET current source (xslow in cmp_aer),
+mirrored from a copy of the refractory source, charges the switches' gates at i_refr, so they
+open over 3 to 10 us. While they open that slowly, each amplifier is still in its reset loop and
+takes the channel charge back. The pull-down is still a minimum nFET, so the switches close at
+once and the reset settles as fast as before.
+
+| condition | fast edge (mV) | slow edge (mV) |
+|---|---|---|
+| tt, 25 C, 1.2 V | +4.9 | -0.1 |
+| ss_cold, 0 C, 1.08 V | +1.7 | +0.4 |
+| ff_hot, 70 C, 1.08 V | +11.8 | +1.0 |
+| ff_hot, 70 C, 1.32 V | +16.6 | +1.5 |
+
+The figures are the settled level 1.9 ms after the release minus the held level, from a nominal
+probe of the pixel with constant 20 pA. The OFF and ON currents were then set again for each
+corner (benches/operating_point.spice).
+
+## Mismatch
+
+The twin cancels the leak of a nominal pixel. With mismatch, what is left is the difference
+between the two nodes' currents. The gate current of an input follows its Vsg, about 1.2 % per
+mV at ff and 70 C (the Vsg columns above), so the threshold mismatch of each input (2.8 mV at
+0.6 um2) and the mismatch of its current source both reach the leak.
+
+Probes of the pixel with mismatch on one group of devices at a time (10 samples each, ff_hot at
+1.08 V, the first cut's 8 um2 sources) gave these spreads (standard deviation) of the move of
+vdiff over the 20 ms of a threshold trial, and of the OFF distance from the settled reset level.
+
+| devices with mismatch | 20 ms move (mV) | OFF distance (mV) |
+|---|---|---|
+| signal input xin | 2.5 | 2.9 |
+| twin input xint | 2.8 | 0.3 |
+| current sources | 3.5 | 1.5 |
+| reset switches | 2.0 | 1.1 |
+| input cascodes | 0.9 | 0.4 |
+| comparator inputs | 0.1 | 0.9 |
+| all devices | 6.2 | 5.0 |
+
+The residual cannot be sized away. A longer input halves its threshold mismatch only with four
+times the gate area and about twice the gate current, and a shorter one the other way round, so
+near 4 um the product (128 fA x 2.8 mV at 4 nA, against 80 fA x 4.0 mV at 2 um) changes little.
+The sources are now two 2 x 8 um segments (32 um2), which halved their share of the OFF
+distance. With every device varied, 20 samples of the present cell gave 3.2 mV of spread in the
+OFF distance and 7.8 mV in the 20 ms move at ff_hot and 1.08 V, the largest move 15.7 mV
+toward ON and 15.1 mV toward OFF. That move sets the OFF spread of row 3 at ff_hot, and it is
+why OFF sits further from reset there (benches/operating_point.spice). At ss_cold the move is
+2.4 mV.
+
 ## Drift
 
 The drift bench (`signoff sim signoff/pixel.toml drift --corner C --at temp=70 --at vdd=1.08`,
@@ -99,5 +157,4 @@ carries a few hundred fA is as large as the residual.
 Two things remain in the residual. The twin's current source has a finite output resistance, so
 its current drops as vtw falls and its input passes less gate current than the signal's. The
 self-cascode's upper device is therefore 8 x 4 um, which cuts the output conductance from about
-10 %/V (2 x 1 um) to 3 %/V. Mismatch adds to it: the gate current follows the input's current,
-so the current sources' mismatch reaches the leak almost one for one.
+10 %/V (2 x 1 um) to 3 %/V. Mismatch adds to it, as described above.
