@@ -129,9 +129,10 @@ vdiff over the 20 ms of a threshold trial, and of the OFF distance from the sett
 | comparator inputs | 0.1 | 0.9 |
 | all devices | 6.2 | 5.0 |
 
-The residual cannot be sized away. A longer input halves its threshold mismatch only with four
-times the gate area and about twice the gate current, and a shorter one the other way round, so
-near 4 um the product (128 fA x 2.8 mV at 4 nA, against 80 fA x 4.0 mV at 2 um) changes little.
+The residual cannot be sized away. A longer input has less threshold mismatch but passes more
+gate current, and a shorter one the other way round. At 4 nA the product of the two is 320 to 360
+fA mV from 1 to 4 um (80 fA x 4.0 mV at 2 um, 128 fA x 2.8 mV at 4 um) and 680 fA mV at 10 um,
+while the offset grows as the input gets shorter.
 The sources are now two 2 x 8 um segments (32 um2), which halved their share of the OFF
 distance. With every device varied, 20 samples of the present cell gave 3.2 mV of spread in the
 OFF distance and 7.8 mV in the 20 ms move at ff_hot and 1.08 V, the largest move 15.7 mV
@@ -148,11 +149,13 @@ and `--corner ff_hot` alone) runs 100 ms of constant 20 pA from a released reset
 |---|---|---|---|
 | tt, 70 C, 1.08 V | 3.13 | 95.5 | -1.19 |
 | ss, 70 C, 1.08 V | 1.15 | 142.9 | +0.17 |
-| ff, 70 C, 1.08 V | 2.31 | 66.4 | -0.79 |
+| ff, 70 C, 1.08 V | 1.56 | 60.6 | +0.30 |
+| ff_hot, 70 C, 1.32 V | 8.05 | 61.4 | -2.78 |
 
-Note that the deck sets reltol = 1e-5. At the benches' reltol of 1e-3 the same circuit read
-10.7 mV at tt, 70 C and 1.08 V, against 3.13 mV at 1e-5: the integration error on a node that
-carries a few hundred fA is as large as the residual.
+The ff rows are from the present cell, the tt and ss rows from the cell before its sources grew
+to 32 um2. Note that the deck sets reltol = 1e-4. At the benches' reltol of 1e-3 the same circuit
+read 10.7 mV at tt, 70 C and 1.08 V, against 3.13 mV at 1e-5: the integration error on a node
+that carries a few hundred fA is as large as the residual.
 
 Two things remain in the residual. The twin's current source has a finite output resistance, so
 its current drops as vtw falls and its input passes less gate current than the signal's. The
