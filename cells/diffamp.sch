@@ -24,7 +24,8 @@ N 0 -30 0 -60 {lab=vsf}
 C {devices/lab_pin.sym} 0 -60 0 1 {name=l1 sig_type=std_logic lab=vsf}
 N 0 30 0 60 {lab=vfl}
 C {devices/lab_pin.sym} 0 60 0 1 {name=l2 sig_type=std_logic lab=vfl}
-T {C1 = 20 units: gain of 20 with C2} -60 78 0 0 0.25 0.25 {layer=8}
+T {C1 = 20 units: gain of 20 with C2; m shares one
+mismatch draw, at 0.2 % a unit far inside the budget} -60 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=xc2
 model=cap_cmim
 w=5e-6
