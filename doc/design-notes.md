@@ -190,3 +190,40 @@ attempts in the open items.
 ngspice gives per-device integrated noise totals for the kit's MOS models that are hundreds of
 times too large, while the per-device densities are right and add up to the total. The noise
 bench therefore integrates the densities itself and checks their sum against ngspice's total.
+
+### Row 3 under mismatch
+
+The first mismatch run of the twin (threshold, 30 samples at 1.08 V) gave OFF 1.04 to 1.93 % at
+ss_cold with 5 samples firing OFF already at the 0.9 % bottom of the search, and at ff_hot 4 of
+14 samples did so; the drift bench's sample 1 at ff_hot fired 9 requests in 100 ms of constant
+light. A split of the spread by device group (copies of the kit's mismatch libraries in which one
+group's variation is zeroed, 10 samples each, OFF distance and 20 ms move of vdiff) showed two
+different causes:
+
+- At ss_cold the offset sets the spread, mostly the input pFET's 2.9 mV (0.6 um2), and OFF sat
+  only 15.5 mV (1.50 %) from reset, so a 6 mV offset already reached the bottom of the search.
+- At ff_hot the leak left between the two halves is as large as the offset: the input's gate
+  current follows its Vsg (about 1.2 %/mV at ff 70 C), so the inputs' and sources' mismatch
+  leaves a few fA on vfl, several mV over a 20 ms trial. A larger input cuts the offset but
+  raises this residual, since gate current times Vt sigma grows with the area.
+
+The nominal OFF distance at ff_hot also moved with the supply, from the reset injection: with a
+1 us rst_b edge, vdiff settled 12 mV (1.08 V) and 17 mV (1.32 V) above its held level, because
+the twin over-cancels (vfl carries C1 and Cx, vflt almost nothing). What was done:
+
+- rst_b now rises through a current source on vb_refr alone (xslow, its pull-up pFET removed),
+  in 3 to 10 us, so the amplifiers absorb the switch's channel charge; the settled shift is now
+  -0.1 to +1.5 mV. A first version that only starved the pull-up pFET stopped with "timestep too
+  small" at the release in 4 of 40 probes.
+- The current sources of both halves are two 2 x 8 um segments (32 um2), which took the
+  sources' share of the OFF spread at ff_hot from 1.5 to 0.6 mV.
+- OFF is placed per corner (I_off = 1.68 I_diff, 1.77 I_diff at ff_hot). At ff_hot it sits out at
+  2.7 % (1.32 V) so that the samples that leak toward OFF still have a threshold; at 1.55 I_diff
+  (1.90 %) sample 4 fired at 0.9 %.
+
+Row 3 is now met at ss_cold (sigma 0.33 %, least margin 12.7 mV). At ff_hot 29 samples give
+sigma 0.52 %, and sample 8 stops with "timestep too small" about 6 us into the slow release.
+These are the third attempt at row 3 at ff_hot: the first cut fired no OFF there, the second
+pass left 4 of 14 samples firing at 0.9 %. What limits it is the gate-current residual between
+the halves; what is left to try is less I_diff at ff_hot (which costs ON room) or more
+differencing gain from a larger C1/C2 (area).
