@@ -1,20 +1,25 @@
 # Review table
 
-Each finding of the design review of the plan, the bench or row that shows how it is handled,
-and its figure. Figures are from the schematic, `signoff run signoff/pixel.toml` of 2026-12-19
-(the run that also made the results table in the README). Where a row is open, its entry in
-signoff/pending gives the reason.
+Each finding of the design review of the plan (R1 to R11, first round; R12 to R16, second round
+after the first cut), the bench or row that shows how it is handled, and its figure. Figures are
+from the schematic, `signoff run signoff/pixel.toml` of 2026-12-19 (started 23:23), the run that
+made the results table in the README. Where a row is open, signoff/pending gives the reason.
 
 | id | finding | shown by | figure | status |
 |---|---|---|---|---|
-| R1 | OFF bias ratio upside down | threshold (off_pct), steps | OFF at 2.05 % at tt (I_off/I_diff = 2.5); a -6 % step gives 2 OFF and 0 ON events at tt and ss_cold, a +10 % step 1 ON and 0 OFF | handled at tt and ss_cold |
-| R2 | reset switch barely conducts | reset_settle, r2_up1_none, r2_down1_none, function_tt | a transmission gate settles vdiff within 1 mV in 1.08 us (tt), 0.75 us (ss_cold), 1.43 us (ff_hot); function_tt 2 handshakes | handled |
-| R3 | no window from a real reset; margin without injection | threshold (reset_margin_mv) | rst follows ack alone and every window starts in reset; at tt the bench's least margins are 21.4 mV (closed) and 22.0 mV (opened), with the ON side taken at the staircase's last level, since no ON trip was reached | margin row not measured (no ON trip in the staircase) |
-| R4 | leakage budget did not close | vfl_leak, r2_ramp_off, r4_no_leak_event | +217 fA (1.32 V) and +39 fA (1.08 V) at ff_hot against -2.8 to +0.9 fA; r4 gives 8 events at tt and 7 at ss_cold (70 C, 1.08 V) | open: thin-oxide gate-edge tunnelling and switch leakage on vfl |
-| R5 | ideal pull-ups overdrive lines and power | power, r6_power | kit pFET pull-ups on their own supply; 80.5 nW from the pixel's vdd at tt | handled |
-| R6 | photoreceptor overshoot against power | overshoot, r5_overshoot | below 0.05 % at every corner at 200 pA, with a short pFET load and 30 nA | handled |
-| R7 | follower pole left out | bandwidth, r5_bandwidth | 595 Hz (tt), 599 Hz (ss_cold), 551 Hz (ff_hot), the follower at 60 pA into C1 | handled |
-| R8 | thresholds placed from a gain of 19 | threshold, preamp | OFF placed from the simulated chain at 2.05 %; preamp gain_sim 1.97 against gain_kappa 2.05 at tt | handled at tt |
-| R9 | no room for ON at ff_hot | r2_up10_on, r1_on_threshold | input pFET 0.15 um x 4 um; r2_up10_on fires at every corner, but ff_hot also fires ON without a step | open at ff_hot |
-| R10 | headroom at ss_cold | headroom, r5_preamp_vds | 348 mV (20 pA) and 223 mV (200 pA) at ss_cold, diode pFETs each in its own well | handled |
-| R11 | mismatch samples randomise the bias masters | threshold, r3_off_sigma | masters carry mm_ok = 0; OFF sigma 0.16 % at ss_cold over 29 of 30 samples | ff_hot not measured |
+| R1 | OFF bias ratio upside down | threshold, steps | OFF 1.90 % and ON 4.49 % at tt (I_off = 1.68 I_diff, I_on = I_diff/6); a -6 % step gives 2 to 3 OFF and no ON at every corner, a +10 % step 1 ON and no OFF | handled |
+| R2 | reset switch barely conducts | reset_settle, steps, function | a 0.15 x 4 um pFET alone settles vdiff within 1 mV in 2.41 us (tt), 1.23 us (ss_cold), 0.91 us (ff_hot); function_tt 3 handshakes | handled |
+| R3 | no window from a real reset; margin without injection | threshold (reset_margin_mv) | every trial starts from its own reset; margin taken on the settled level after the switch opens: 21.1 mV at tt, least 12.7 mV over 30 samples at ss_cold, 20.6 mV over 29 at ff_hot | open at ff_hot (sample 8 has no figure) |
+| R4 | leakage budget did not close | drift (vfl_fa), leak, ramp | row 4 met (no event at 70 C, 1.08 V on tt, ss, ff); the ramp fires at every corner; net current into vfl -2.1 fA (1.08 V) and +3.2 fA (1.32 V) at ff_hot against -2.8 to +0.9 fA | open at ff_hot and 1.32 V |
+| R5 | ideal pull-ups overdrive lines and power | power, r6_power | 110.6 nW from the pixel's vdd at tt | handled |
+| R6 | photoreceptor overshoot against power | overshoot, r5_overshoot | at most 2.65 % (ss_cold) at 200 pA, with a 48/0.13 load | handled |
+| R7 | follower pole left out | bandwidth, r5_bandwidth | 88.0 to 97.9 Hz, the follower at 15 pA into C1 | handled |
+| R8 | thresholds placed from a gain of 19 | threshold, preamp | placed from the simulated chain: OFF 1.90 % at tt; preamplifier gain 1.89 to 2.08, within 0.5 % of 2 kn/kp | handled |
+| R9 | no room for ON at ff_hot | steps, r1_on_threshold | input Vsg 0.28 V at ff_hot (8 nA, 0.15 x 4 um); +10 % fires ON at every corner | handled |
+| R10 | headroom at ss_cold | headroom, r5_preamp_vds | 154 mV at 200 pA and 290 mV at 20 pA at ss_cold | handled |
+| R11 | mismatch samples randomise the bias masters | threshold, r3_off_sigma | masters carry mm_ok = 0; OFF sigma 0.33 % at ss_cold, 0.52 % on 29 samples at ff_hot | open at ff_hot |
+| R12 | input gate current depends on its drain | drift, ramp, leak | both inputs cascoded; drift 1.05 mV (ss), 6.2 mV (ff), 8.9 mV (tt) at 70 C, 1.08 V; the ramp keeps 88 % of its swing at vdiff at ff_hot | open (drift_row4 at tt) |
+| R13 | the twin's output runs out of range | drift (twin_margin_mv), threshold | single-step thresholds (20 ms windows); twin margin at least 60.6 mV over 100 ms at ff_hot and at 70 C, 1.08 V | handled |
+| R14 | front end fixed at ff alone starves ss | headroom, steps | vpr at least 10.3 UT above the amplifier's and cascode's 8 UT at ff_hot; preamplifier Vds 154 mV at ss_cold, 200 pA | handled |
+| R15 | the twin's dummies leave a residual of either sign | drift_mismatch, threshold | dummies measured and taken out (doc/leakage.md); on mismatch samples at ff_hot, 10 of 30 fire within 100 ms of constant light | open (drift_mismatch) |
+| R16 | nothing set a pole near 100 Hz | bandwidth, noise, startup | one pole at 88 to 98 Hz; power-on reset held 60 ms, front end settled in 49 to 54 ms, no request after it; noise 0.26 to 0.30 % over 1 to 100 Hz, 0.43 to 0.47 % over the full band against 0.32 % | open (noise_wide) |
