@@ -22,4 +22,4 @@ made the results table in the README. Where a row is open, signoff/pending gives
 | R13 | the twin's output runs out of range | drift (twin_margin_mv), threshold | single-step thresholds (20 ms windows); twin margin at least 60.6 mV over 100 ms at ff_hot and at 70 C, 1.08 V | handled |
 | R14 | front end fixed at ff alone starves ss | headroom, steps | vpr at least 10.3 UT above the amplifier's and cascode's 8 UT at ff_hot; preamplifier Vds 154 mV at ss_cold, 200 pA | handled |
 | R15 | the twin's dummies leave a residual of either sign | drift_mismatch, threshold | dummies measured and taken out (doc/leakage.md); on mismatch samples at ff_hot, 10 of 30 fire within 100 ms of constant light | open (drift_mismatch) |
-| R16 | nothing set a pole near 100 Hz | bandwidth, noise, startup | one pole at 88 to 98 Hz; power-on reset held 60 ms, front end settled in 49 to 54 ms, no request after it; noise 0.26 to 0.30 % over 1 to 100 Hz, 0.43 to 0.47 % over the full band against 0.32 % | open (noise_wide) |
+| R16 | nothing set a pole near 100 Hz | bandwidth, noise, startup | one pole at 88 to 98 Hz; power-on reset held 60 ms, front end settled in 49.6 to 54.1 ms, no request after it; noise 0.26 to 0.30 % over 1 to 100 Hz, 0.43 to 0.47 % over the full band against 0.32 % | open (noise_wide) |
