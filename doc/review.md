@@ -18,8 +18,8 @@ made the results table in the README. Where a row is open, signoff/pending gives
 | R9 | no room for ON at ff_hot | steps, r1_on_threshold | input Vsg 0.28 V at ff_hot (8 nA, 0.15 x 4 um); +10 % fires ON at every corner | handled |
 | R10 | headroom at ss_cold | headroom, r5_preamp_vds | 154 mV at 200 pA and 290 mV at 20 pA at ss_cold | handled |
 | R11 | mismatch samples randomise the bias masters | threshold, r3_off_sigma | masters carry mm_ok = 0; OFF sigma 0.33 % at ss_cold, 0.52 % on 29 samples at ff_hot | open at ff_hot |
-| R12 | input gate current depends on its drain | drift, ramp, leak | both inputs cascoded; drift 1.05 mV (ss), 6.2 mV (ff), 8.9 mV (tt) at 70 C, 1.08 V; the ramp keeps 88 % of its swing at vdiff at ff_hot | open (drift_row4 at tt) |
+| R12 | input gate current depends on its drain | drift, ramp, leak | both inputs cascoded; drift 1.05 mV (ss), 6.2 mV (ff), 8.9 mV (tt) at 70 C, 1.08 V; the ramp fires at every corner (an earlier probe, a copy of the ramp deck with no event, saw 88 % of its swing reach vdiff at ff_hot) | open (drift_row4 at tt) |
 | R13 | the twin's output runs out of range | drift (twin_margin_mv), threshold | single-step thresholds (20 ms windows); twin margin at least 60.6 mV over 100 ms at ff_hot and at 70 C, 1.08 V | handled |
 | R14 | front end fixed at ff alone starves ss | headroom, steps | vpr at least 10.3 UT above the amplifier's and cascode's 8 UT at ff_hot; preamplifier Vds 154 mV at ss_cold, 200 pA | handled |
 | R15 | the twin's dummies leave a residual of either sign | drift_mismatch, threshold | dummies measured and taken out (doc/leakage.md); on mismatch samples at ff_hot, 10 of 30 fire within 100 ms of constant light | open (drift_mismatch) |
-| R16 | nothing set a pole near 100 Hz | bandwidth, noise, startup | one pole at 88 to 98 Hz; power-on reset held 60 ms, front end settled in 49.6 to 54.1 ms, no request after it; noise 0.26 to 0.30 % over 1 to 100 Hz, 0.43 to 0.47 % over the full band against 0.32 % | open (noise_wide) |
+| R16 | nothing set a pole near 100 Hz | bandwidth, noise, startup | one pole at 88 to 98 Hz; power-on reset held 60 ms, front end settled in 49.6 to 53.9 ms, no request after it; noise 0.26 to 0.30 % over 1 to 100 Hz, 0.43 to 0.47 % over the full band against 0.32 % | open (noise_wide) |
