@@ -227,3 +227,23 @@ These are the third attempt at row 3 at ff_hot: the first cut fired no OFF there
 pass left 4 of 14 samples firing at 0.9 %. What limits it is the gate-current residual between
 the halves; what is left to try is less I_diff at ff_hot (which costs ON room) or more
 differencing gain from a larger C1/C2 (area).
+
+### Drift of the floating node, three passes
+
+The drift rows are the project's own budgets for the floating node (at most 8 mV over 100 ms,
+net current -2.8 to +0.9 fA). Their figures over the three passes of the twin, from the drift
+bench at 70 C and 1.08 V, and at ff_hot (1.32 V):
+
+| pass | tt, 70 C | ff, 70 C | ff_hot | net current at ff_hot |
+|---|---|---|---|---|
+| first twin: 0.15 x 10 um inputs, C2t = 4 units, 2 x 1 um self-cascodes | 14.8 mV | 64 mV | no figure (requests) | no figure |
+| second: 0.15 x 4 um inputs, C2t = 3 units, 8 x 4 um self-cascodes | 3.1 mV | 2.3 mV | 3.8 mV | +0.6 fA |
+| third: lower source devices two 2 x 8 um segments, slow release of the switch | 8.9 mV | 6.2 mV | 9.4 mV | +3.2 fA |
+
+The second pass met every drift row (its figures are from the drift deck at reltol 1e-5, ff_hot
+from a copy of the deck run by hand). The third pass was made for row 3 and moved the nominal
+drift back over the limit at tt and ff_hot; the cause is not traced yet. A likely suspect is the
+slow release: the twin now starts its hold with a different share of the switch's charge, and
+its output sits nearer the top of its range (twin margin 60.6 mV against 66 mV). The net current
+at these levels also moves by about 1 fA with the simulator's tolerance (doc/leakage.md), so
+that row is near what the bench can resolve.
