@@ -8,7 +8,7 @@ made the results table in the README. Where a row is open, signoff/pending gives
 | id | finding | shown by | figure | status |
 |---|---|---|---|---|
 | R1 | OFF bias ratio upside down | threshold, steps | OFF 1.90 % and ON 4.49 % at tt (I_off = 1.68 I_diff, I_on = I_diff/6); a -6 % step gives 2 to 3 OFF and no ON at every corner, a +10 % step 1 ON and no OFF | handled |
-| R2 | reset switch barely conducts | reset_settle, steps, function | a 0.15 x 4 um pFET alone settles vdiff within 1 mV in 2.41 us (tt), 1.23 us (ss_cold), 0.91 us (ff_hot); function_tt 3 handshakes | handled |
+| R2 | reset switch barely conducts | reset_settle, steps, function | a 0.15 x 4 um pFET alone settles vdiff within 1 mV in 2.41 us (tt), 1.23 us (ss_cold), 1.84 us (ff_hot); function_tt 3 handshakes | handled |
 | R3 | no window from a real reset; margin without injection | threshold (reset_margin_mv) | every trial starts from its own reset; margin taken on the settled level after the switch opens: 21.1 mV at tt, least 12.7 mV over 30 samples at ss_cold, 20.6 mV over 29 at ff_hot | open at ff_hot (sample 8 has no figure) |
 | R4 | leakage budget did not close | drift (vfl_fa), leak, ramp | row 4 met (no event at 70 C, 1.08 V on tt, ss, ff); the ramp fires at every corner; net current into vfl -2.1 fA (1.08 V) and +3.2 fA (1.32 V) at ff_hot against -2.8 to +0.9 fA | open at ff_hot and 1.32 V |
 | R5 | ideal pull-ups overdrive lines and power | power, r6_power | 110.6 nW from the pixel's vdd at tt | handled |
