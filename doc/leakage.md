@@ -142,20 +142,23 @@ why OFF sits further from reset there (benches/operating_point.spice). At ss_col
 
 ## Drift
 
-The drift bench (`signoff sim signoff/pixel.toml drift --corner C --at temp=70 --at vdd=1.08`,
-and `--corner ff_hot` alone) runs 100 ms of constant 20 pA from a released reset.
+The drift bench runs 100 ms of constant 20 pA from a released reset. The figures below are from
+the full run `signoff run signoff/pixel.toml` of 2026-12-19 (started 23:23), at reltol = 1e-5,
+on the schematic.
 
 | condition | drift_mv | twin_margin_mv | vfl_fa |
 |---|---|---|---|
-| tt, 70 C, 1.08 V | 3.13 | 95.5 | -1.19 |
-| ss, 70 C, 1.08 V | 1.15 | 142.9 | +0.17 |
-| ff, 70 C, 1.08 V | 1.56 | 60.6 | +0.30 |
-| ff_hot, 70 C, 1.32 V | 8.05 | 61.4 | -2.78 |
+| tt, 70 C, 1.08 V | 8.89 | 92.9 | +3.41 |
+| ss, 70 C, 1.08 V | 1.05 | 141.5 | -0.09 |
+| ff, 70 C, 1.08 V | 6.16 | 60.6 | -2.13 |
+| ff_hot, 70 C, 1.32 V | 9.37 | 61.5 | +3.25 |
 
-The ff rows are from the present cell, the tt and ss rows from the cell before its sources grew
-to 32 um2. Note that the deck sets reltol = 1e-4. At the benches' reltol of 1e-3 the same circuit
-read 10.7 mV at tt, 70 C and 1.08 V, against 3.13 mV at 1e-5: the integration error on a node
-that carries a few hundred fA is as large as the residual.
+The cell before its sources grew to 32 um2 and its switch release was slowed gave 3.1, 1.2, 2.3
+and 3.8 mV in the same rows (the last from a copy of the deck run by hand); doc/design-notes.md
+keeps the three passes. The tolerance matters: at ff_hot, drift_mv read 5.0, 6.0, 6.6 and 3.8 mV
+and vfl_fa +1.3, +2.1, +2.3 and +0.6 fA at reltol 1e-3, 3e-4, 1e-4 and 1e-5 (the second cell).
+The integration error on a node that carries a few hundred fA is as large as the residual, so the
+deck sets 1e-5, and the mismatch deck, whose samples spread by more, keeps 1e-3.
 
 Two things remain in the residual. The twin's current source has a finite output resistance, so
 its current drops as vtw falls and its input passes less gate current than the signal's. The
