@@ -47,8 +47,10 @@ The table below is spec/table.md of the run `signoff run signoff/pixel.toml` of 
 (started 23:23, 30 min 44 s on 8 cores), copied here unchanged. Every figure comes from the
 schematic (xschem netlists with estimated wire loads, no layout yet), at the worst of the three
 corners (tt; ss_cold: ss, 1.08 V, 0 C; ff_hot: ff, 1.32 V, 70 C) unless the row names fewer.
-Without the open items below, that run's verdict was SIGNOFF FAIL; with them it is SIGNOFF OPEN,
-and signoff/pending gives each open row with its figure and reason.
+That run ended SIGNOFF FAIL, because signoff/pending did not yet name its new misses. With the
+list brought up to date, `.ci/run` on a clean clone (33 min 15 s, of which the sign-off about
+32 min) ended SIGNOFF OPEN with the same table; signoff/pending gives each open row with its
+figure and reason.
 
 The pixel meets rows 1, 2, 4, 5 and 6 at every corner they name, and row 3 at ss_cold (OFF sigma
 0.33 % over 30 samples, reset level at least 12.7 mV inside both trips). At ff_hot row 3 has no
@@ -115,8 +117,8 @@ The tests (netlists, structure, and the event-counting measurement):
     make test
 
 Other targets: `make netlists`, `make sim BENCH=threshold CORNER=ss_cold` (one bench at one
-corner), `make signoff` (the whole sign-off, 31 minutes on 8 cores and 180 minutes of CPU in the
-run above). CI runs `.ci/run`.
+corner), `make signoff` (the whole sign-off, 31 to 32 minutes on 8 cores and 180 to 200 minutes of
+CPU in the runs above). CI runs `.ci/run`.
 
 ## Layout of the repository
 
