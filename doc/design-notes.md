@@ -166,7 +166,9 @@ The first cut's front end had a 600 Hz band and minimum-size load, master and pr
 devices: noise 1.21 % over 1 to 100 Hz and 1.73 % over 1 Hz to 100 kHz at tt. Moving the one
 dominant pole to about 95 Hz (the follower at 15 pA into C1) brought the full band to 0.70 to
 0.78 %. Sizing for flicker then brought it to 0.48 to 0.53 % and the 1 to 100 Hz figure to 0.26
-to 0.29 %, which meets the stretch row (noise, every corner). The devices that moved, and why
+to 0.29 %, which meets the stretch row (noise, every corner). With every bias line then given the
+array's 10 pF, the full run `signoff run signoff/pixel.toml` of 2026-12-19 (23:23) reads 0.43 to
+0.47 % over the full band and 0.26 to 0.30 % over 1 to 100 Hz. The devices that moved, and why
 they stopped where they did:
 
 - A 12 x 2 um amplifier cut the gain per ln I at vpr at ff_hot from 37 to 27 mV, because its
