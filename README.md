@@ -112,7 +112,8 @@ Set-up and the main job, the pixel answering a -6 % step at tt with its event tr
 
     make demo
 
-The tests (netlists, structure, and the event-counting measurement):
+The tests (netlists, structure, and the project's own measurement code: the event counter and the
+threshold search, each on synthetic inputs with known answers):
 
     make test
 
