@@ -15,21 +15,23 @@ C {devices/ipin.sym} -240 220 0 0 {name=p8 lab=vcasp}
 T {signal half} -60 -230 0 0 0.4 0.4 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=xc1
 model=cap_cmim
-w=5e-6
-l=5e-6
+w=4.5e-6
+l=5.5e-6
 m=20
 spiceprefix=""
 }
-N 0 -30 0 -60 {lab=vsf}
-C {devices/lab_pin.sym} 0 -60 0 1 {name=l1 sig_type=std_logic lab=vsf}
-N 0 30 0 60 {lab=vfl}
-C {devices/lab_pin.sym} 0 60 0 1 {name=l2 sig_type=std_logic lab=vfl}
+N 0 -30 0 -60 {lab=vfl}
+C {devices/lab_pin.sym} 0 -60 0 1 {name=l1 sig_type=std_logic lab=vfl}
+N 0 30 0 60 {lab=vsf}
+C {devices/lab_pin.sym} 0 60 0 1 {name=l2 sig_type=std_logic lab=vsf}
 T {C1 = 20 units: gain of 20 with C2; m shares one
-mismatch draw, at 0.2 % a unit far inside the budget} -60 78 0 0 0.25 0.25 {layer=8}
+mismatch draw, at 0.2 % a unit far inside the budget.
+4.5 x 5.5 um units: 27 and a dummy ring fit 45 um.
+vfl on the top plates: the driven bottom plates shield it} -60 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=xc2
 model=cap_cmim
-w=5e-6
-l=5e-6
+w=4.5e-6
+l=5.5e-6
 m=1
 spiceprefix=""
 }
@@ -156,8 +158,8 @@ once vtw has moved, so no dummies are needed} 660 78 0 0 0.25 0.25 {layer=8}
 T {leakage twin} 1040 -230 0 0 0.4 0.4 {layer=4}
 C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=xc2t
 model=cap_cmim
-w=5e-6
-l=5e-6
+w=4.5e-6
+l=5.5e-6
 m=3
 spiceprefix=""
 }
@@ -170,15 +172,15 @@ ff 70 C; at 2 units the current source's output
 conductance leaves 8 mV on vdiff} 1040 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 1100 250 0 0 {name=xcx
 model=cap_cmim
-w=5e-6
-l=5e-6
+w=4.5e-6
+l=5.5e-6
 m=3
 spiceprefix=""
 }
-N 1100 220 1100 190 {lab=vtw}
-C {devices/lab_pin.sym} 1100 190 0 1 {name=l31 sig_type=std_logic lab=vtw}
-N 1100 280 1100 310 {lab=vfl}
-C {devices/lab_pin.sym} 1100 310 0 1 {name=l32 sig_type=std_logic lab=vfl}
+N 1100 220 1100 190 {lab=vfl}
+C {devices/lab_pin.sym} 1100 190 0 1 {name=l31 sig_type=std_logic lab=vfl}
+N 1100 280 1100 310 {lab=vtw}
+C {devices/lab_pin.sym} 1100 310 0 1 {name=l32 sig_type=std_logic lab=vtw}
 T {Cx = C2t: returns the twin's charge to vfl} 1040 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=xint
 l=4u
