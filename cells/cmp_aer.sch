@@ -510,19 +510,20 @@ C {devices/lab_pin.sym} 380 1310 0 1 {name=l63 sig_type=std_logic lab=vss}
 N 380 1250 480 1250 {lab=vss}
 C {devices/lab_pin.sym} 480 1250 0 1 {name=l64 sig_type=std_logic lab=vss}
 T {vb_refr sets the refractory time} 300 1328 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 720 1250 0 0 {name=xcr
-model=cap_cmim
-w=4e-6
-l=4e-6
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1250 0 0 {name=xcr
+l=1u
+w=2.2u
+ng=1
 m=1
+model=sg13_lv_nmos
 spiceprefix=""
 }
-N 720 1220 720 1190 {lab=refr}
-C {devices/lab_pin.sym} 720 1190 0 1 {name=l65 sig_type=std_logic lab=refr}
-N 720 1280 720 1310 {lab=vss}
-C {devices/lab_pin.sym} 720 1310 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {4 x 4 um, 25 fF: with i_refr it sets
-the refractory time} 660 1328 0 0 0.25 0.25 {layer=8}
+C {devices/lab_pin.sym} 700 1250 0 0 {name=l65 sig_type=std_logic lab=refr}
+C {devices/lab_pin.sym} 740 1220 0 1 {name=l66 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 1280 0 1 {name=l264 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 740 1250 0 1 {name=l265 sig_type=std_logic lab=vss}
+T {gate capacitor, 27 fF in inversion: the MIM
+layer is taken by the differencing array} 660 1328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1250 0 0 {name=xi5n
 l=0.13u
 w=0.15u
