@@ -4,8 +4,24 @@ CONFIG ?= signoff/pixel.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all sim demo test signoff
-all: netlists
+.PHONY: all sim demo test signoff layout layout-png crossed
+all: netlists layout
+
+PYTHON_EXE ?= /opt/eda/bin/python
+MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+# the drawn pixel; Magic writes its scratch files beside the GDS
+layout: build/layout/pixel.gds
+
+build/layout/pixel.gds: layout/pixel.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath layout/pixel.tcl) > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@test -s $@ || { echo "$@: not written" >&2; tail -20 $(@D)/magic.log; exit 1; }
+
+# the layout picture in doc/
+layout-png: build/layout/pixel.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/pixel_layout.png
 
 # one bench at one corner, nominal devices
 sim: netlists
@@ -21,3 +37,7 @@ test: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# each block's shortest bench at the crossed corners, outside CI; results in runs/crossed.txt
+crossed: netlists
+	tclsh runs/crossed.tcl

@@ -7,7 +7,11 @@ XSCHEM_RC := cells/xschemrc
 PDK_ROOT  ?= /opt/pdk
 
 .PHONY: netlists
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(NETLIST_DIR)/pixel.spice
+
+# the whole pixel with its leaves, for LVS and the extracted benches
+$(NETLIST_DIR)/pixel.spice: cells/pixel.spice $(NETLISTS)
+	cat $^ > $@
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 $(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym $(XSCHEM_RC)
