@@ -574,95 +574,6 @@ C {devices/lab_pin.sym} 1460 1310 0 1 {name=l81 sig_type=std_logic lab=vss}
 N 1460 1250 1560 1250 {lab=vss}
 C {devices/lab_pin.sym} 1560 1250 0 1 {name=l82 sig_type=std_logic lab=vss}
 T {xi6p/xi6n: minimum size} 1380 1328 0 0 0.25 0.25 {layer=8}
-T {estimated route capacitance} -60 1430 0 0 0.3 0.3 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 0 1520 0 0 {name=cw_c_off
-model=cparasitic
-C=1f
-}
-N 0 1490 0 1460 {lab=c_off}
-C {devices/lab_pin.sym} 0 1460 0 1 {name=l83 sig_type=std_logic lab=c_off}
-N 0 1550 0 1580 {lab=vss}
-C {devices/lab_pin.sym} 0 1580 0 1 {name=l84 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 1520 0 0 {name=cw_c_on
-model=cparasitic
-C=1f
-}
-N 150 1490 150 1460 {lab=c_on}
-C {devices/lab_pin.sym} 150 1460 0 1 {name=l85 sig_type=std_logic lab=c_on}
-N 150 1550 150 1580 {lab=vss}
-C {devices/lab_pin.sym} 150 1580 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1520 0 0 {name=cw_x_off
-model=cparasitic
-C=1f
-}
-N 300 1490 300 1460 {lab=x_off}
-C {devices/lab_pin.sym} 300 1460 0 1 {name=l87 sig_type=std_logic lab=x_off}
-N 300 1550 300 1580 {lab=vss}
-C {devices/lab_pin.sym} 300 1580 0 1 {name=l88 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 450 1520 0 0 {name=cw_t_off
-model=cparasitic
-C=1f
-}
-N 450 1490 450 1460 {lab=t_off}
-C {devices/lab_pin.sym} 450 1460 0 1 {name=l89 sig_type=std_logic lab=t_off}
-N 450 1550 450 1580 {lab=vss}
-C {devices/lab_pin.sym} 450 1580 0 1 {name=l90 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 1520 0 0 {name=cw_t_on
-model=cparasitic
-C=1f
-}
-N 600 1490 600 1460 {lab=t_on}
-C {devices/lab_pin.sym} 600 1460 0 1 {name=l91 sig_type=std_logic lab=t_on}
-N 600 1550 600 1580 {lab=vss}
-C {devices/lab_pin.sym} 600 1580 0 1 {name=l92 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 750 1520 0 0 {name=cw_ack_b
-model=cparasitic
-C=1f
-}
-N 750 1490 750 1460 {lab=ack_b}
-C {devices/lab_pin.sym} 750 1460 0 1 {name=l93 sig_type=std_logic lab=ack_b}
-N 750 1550 750 1580 {lab=vss}
-C {devices/lab_pin.sym} 750 1580 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 1520 0 0 {name=cw_refr
-model=cparasitic
-C=1f
-}
-N 900 1490 900 1460 {lab=refr}
-C {devices/lab_pin.sym} 900 1460 0 1 {name=l95 sig_type=std_logic lab=refr}
-N 900 1550 900 1580 {lab=vss}
-C {devices/lab_pin.sym} 900 1580 0 1 {name=l96 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1050 1520 0 0 {name=cw_nreq_on
-model=cparasitic
-C=1f
-}
-N 1050 1490 1050 1460 {lab=nreq_on}
-C {devices/lab_pin.sym} 1050 1460 0 1 {name=l97 sig_type=std_logic lab=nreq_on}
-N 1050 1550 1050 1580 {lab=vss}
-C {devices/lab_pin.sym} 1050 1580 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 1520 0 0 {name=cw_nreq_off
-model=cparasitic
-C=1f
-}
-N 1200 1490 1200 1460 {lab=nreq_off}
-C {devices/lab_pin.sym} 1200 1460 0 1 {name=l99 sig_type=std_logic lab=nreq_off}
-N 1200 1550 1200 1580 {lab=vss}
-C {devices/lab_pin.sym} 1200 1580 0 1 {name=l100 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1350 1520 0 0 {name=cw_rst
-model=cparasitic
-C=1f
-}
-N 1350 1490 1350 1460 {lab=rst}
-C {devices/lab_pin.sym} 1350 1460 0 1 {name=l101 sig_type=std_logic lab=rst}
-N 1350 1550 1350 1580 {lab=vss}
-C {devices/lab_pin.sym} 1350 1580 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 1520 0 0 {name=cw_rst_b
-model=cparasitic
-C=1f
-}
-N 1500 1490 1500 1460 {lab=rst_b}
-C {devices/lab_pin.sym} 1500 1460 0 1 {name=l103 sig_type=std_logic lab=rst_b}
-N 1500 1550 1500 1580 {lab=vss}
-C {devices/lab_pin.sym} 1500 1580 0 1 {name=l104 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1620 130 0 0 {name=xnoffc1
 l=4u
 w=8u
@@ -853,11 +764,3 @@ C {devices/lab_pin.sym} 1460 2110 0 1 {name=l250 sig_type=std_logic lab=vss}
 N 1460 2050 1560 2050 {lab=vss}
 C {devices/lab_pin.sym} 1560 2050 0 1 {name=l251 sig_type=std_logic lab=vss}
 T {copy of xrf: i_refr} 1380 2128 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 1800 1520 0 0 {name=cw_pslow
-model=cparasitic
-C=1f
-}
-N 1800 1490 1800 1460 {lab=pslow}
-C {devices/lab_pin.sym} 1800 1460 0 1 {name=l262 sig_type=std_logic lab=pslow}
-N 1800 1550 1800 1580 {lab=vss}
-C {devices/lab_pin.sym} 1800 1580 0 1 {name=l263 sig_type=std_logic lab=vss}

@@ -289,36 +289,3 @@ C {devices/lab_pin.sym} 1840 60 0 1 {name=l51 sig_type=std_logic lab=vtw}
 N 1840 0 1940 0 {lab=vdd}
 C {devices/lab_pin.sym} 1940 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {matches xsw} 1760 78 0 0 0.25 0.25 {layer=8}
-T {estimated route capacitance} -60 1030 0 0 0.3 0.3 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 0 1120 0 0 {name=cw_vfl
-model=cparasitic
-C=1f
-}
-N 0 1090 0 1060 {lab=vfl}
-C {devices/lab_pin.sym} 0 1060 0 1 {name=l57 sig_type=std_logic lab=vfl}
-N 0 1150 0 1180 {lab=vss}
-C {devices/lab_pin.sym} 0 1180 0 1 {name=l58 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 1120 0 0 {name=cw_vdiff
-model=cparasitic
-C=1f
-}
-N 150 1090 150 1060 {lab=vdiff}
-C {devices/lab_pin.sym} 150 1060 0 1 {name=l59 sig_type=std_logic lab=vdiff}
-N 150 1150 150 1180 {lab=vss}
-C {devices/lab_pin.sym} 150 1180 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 1120 0 0 {name=cw_vflt
-model=cparasitic
-C=1f
-}
-N 300 1090 300 1060 {lab=vflt}
-C {devices/lab_pin.sym} 300 1060 0 1 {name=l61 sig_type=std_logic lab=vflt}
-N 300 1150 300 1180 {lab=vss}
-C {devices/lab_pin.sym} 300 1180 0 1 {name=l62 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 450 1120 0 0 {name=cw_vtw
-model=cparasitic
-C=1f
-}
-N 450 1090 450 1060 {lab=vtw}
-C {devices/lab_pin.sym} 450 1060 0 1 {name=l63 sig_type=std_logic lab=vtw}
-N 450 1150 450 1180 {lab=vss}
-C {devices/lab_pin.sym} 450 1180 0 1 {name=l64 sig_type=std_logic lab=vss}

@@ -404,20 +404,3 @@ C {devices/lab_pin.sym} 2640 1090 0 1 {name=l96 sig_type=std_logic lab=vss}
 T {feedback as sixteen minimum-length segments: the W/L of four
 0.15 um ones, so Vgs(20 pA) stays positive at ff_hot, with
 sixteen times their gate for flicker} -60 1418 0 0 0.25 0.25 {layer=8}
-T {estimated route capacitance} -60 1530 0 0 0.3 0.3 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 0 1620 0 0 {name=cw_x
-model=cparasitic
-C=1f
-}
-N 0 1590 0 1560 {lab=x}
-C {devices/lab_pin.sym} 0 1560 0 1 {name=l97 sig_type=std_logic lab=x}
-N 0 1650 0 1680 {lab=vss}
-C {devices/lab_pin.sym} 0 1680 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 1620 0 0 {name=cw_vpr
-model=cparasitic
-C=1f
-}
-N 150 1590 150 1560 {lab=vpr}
-C {devices/lab_pin.sym} 150 1560 0 1 {name=l99 sig_type=std_logic lab=vpr}
-N 150 1650 150 1680 {lab=vss}
-C {devices/lab_pin.sym} 150 1680 0 1 {name=l100 sig_type=std_logic lab=vss}

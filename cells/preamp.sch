@@ -178,20 +178,3 @@ C {devices/lab_pin.sym} 2640 560 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {common source as eight minimum-length segments: the halo's Vt
 puts Vs low, for Vds >= 100 mV at ss_cold; 2.4 um wide to stay weakly
 inverted (kn near 0.7) at the ff_hot current that the diodes need} -60 638 0 0 0.25 0.25 {layer=8}
-T {estimated route capacitance} -60 760 0 0 0.3 0.3 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 0 850 0 0 {name=cw_n1
-model=cparasitic
-C=1f
-}
-N 0 820 0 790 {lab=n1}
-C {devices/lab_pin.sym} 0 790 0 1 {name=l41 sig_type=std_logic lab=n1}
-N 0 880 0 910 {lab=vss}
-C {devices/lab_pin.sym} 0 910 0 1 {name=l42 sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 150 850 0 0 {name=cw_vpre
-model=cparasitic
-C=1f
-}
-N 150 820 150 790 {lab=vpre}
-C {devices/lab_pin.sym} 150 790 0 1 {name=l43 sig_type=std_logic lab=vpre}
-N 150 880 150 910 {lab=vss}
-C {devices/lab_pin.sym} 150 910 0 1 {name=l44 sig_type=std_logic lab=vss}

@@ -64,12 +64,3 @@ C {devices/lab_pin.sym} 120 250 0 1 {name=l8 sig_type=std_logic lab=vsf}
 T {well at source: gain near 1; 1.4 um square for flicker,
 no larger: its junction leakage and capacitance on vsf
 lower the pole at ff_hot} -60 328 0 0 0.25 0.25 {layer=8}
-T {estimated route capacitance} -60 430 0 0 0.3 0.3 {layer=8}
-C {sg13g2_pr/cap_cpara.sym} 0 520 0 0 {name=cw_vsf
-model=cparasitic
-C=1f
-}
-N 0 490 0 460 {lab=vsf}
-C {devices/lab_pin.sym} 0 460 0 1 {name=l9 sig_type=std_logic lab=vsf}
-N 0 550 0 580 {lab=vss}
-C {devices/lab_pin.sym} 0 580 0 1 {name=l10 sig_type=std_logic lab=vss}
