@@ -85,13 +85,6 @@ proc caparray_stack {net x y from_top} {
     caparray_label $net $x $y
 }
 
-# Metal2 landing tied to the shield
-proc caparray_ground {x y} {
-    foreach layer {m2 m3} {caparray_square $layer $x $y 0.60}
-    foreach layer {via2 via3} {caparray_square $layer $x $y 0.20}
-    caparray_label vss $x $y
-}
-
 proc draw_caparray {} {
     set width 44.74
     set height 45.0
@@ -231,6 +224,4 @@ proc draw_caparray {} {
     caparray_stack vtw $vflt_x $vtw_y 0
     caparray_stack vtw $vfl_x $vtw_y 0
     caparray_stack vsf 10.55 30.24 0
-    caparray_ground $middle 0.75
-    caparray_ground $middle [expr {$height - 0.75}]
 }
