@@ -20,14 +20,16 @@ l=5.5e-6
 m=20
 spiceprefix=""
 }
-N 0 -30 0 -60 {lab=vfl}
-C {devices/lab_pin.sym} 0 -60 0 1 {name=l1 sig_type=std_logic lab=vfl}
-N 0 30 0 60 {lab=vsf}
-C {devices/lab_pin.sym} 0 60 0 1 {name=l2 sig_type=std_logic lab=vsf}
+N 0 -30 0 -60 {lab=vsf}
+C {devices/lab_pin.sym} 0 -60 0 1 {name=l1 sig_type=std_logic lab=vsf}
+N 0 30 0 60 {lab=vfl}
+C {devices/lab_pin.sym} 0 60 0 1 {name=l2 sig_type=std_logic lab=vfl}
 T {C1 = 20 units: gain of 20 with C2; m shares one
 mismatch draw, at 0.2 % a unit far inside the budget.
 4.5 x 5.5 um units: 27 and a dummy ring fit 45 um.
-vfl on the top plates: the driven bottom plates shield it} -60 78 0 0 0.25 0.25 {layer=8}
+vfl on the bottom plates: the kit model's series
+resistor sits on the top plate, and a floating node
+there gathers charge in ngspice's transient} -60 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=xc2
 model=cap_cmim
 w=4.5e-6
@@ -177,10 +179,10 @@ l=5.5e-6
 m=3
 spiceprefix=""
 }
-N 1100 220 1100 190 {lab=vfl}
-C {devices/lab_pin.sym} 1100 190 0 1 {name=l31 sig_type=std_logic lab=vfl}
-N 1100 280 1100 310 {lab=vtw}
-C {devices/lab_pin.sym} 1100 310 0 1 {name=l32 sig_type=std_logic lab=vtw}
+N 1100 220 1100 190 {lab=vtw}
+C {devices/lab_pin.sym} 1100 190 0 1 {name=l31 sig_type=std_logic lab=vtw}
+N 1100 280 1100 310 {lab=vfl}
+C {devices/lab_pin.sym} 1100 310 0 1 {name=l32 sig_type=std_logic lab=vfl}
 T {Cx = C2t: returns the twin's charge to vfl} 1040 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=xint
 l=4u
