@@ -62,9 +62,20 @@ proc caparray_mim {name x y width length args} {
     magic::gencell sg13g2::cap_cmim $name w $width l $length doports 0 {*}$args
 }
 
-# Contact coverage that leaves a 1.64 um top contact at one end of a strip
-proc caparray_coverage {anchor length} {
-    return [format "%s%.6f" $anchor [expr {100.0 * 1.64 / ($length - 0.4)}]]
+# Contact coverage that leaves a top contact (1.64 um unless given) at one end of a strip
+proc caparray_coverage {anchor length {contact 1.64}} {
+    return [format "%s%.6f" $anchor [expr {100.0 * $contact / ($length - 0.4)}]]
+}
+
+# A unit generated along y and turned, so that its top contact can stop short of
+# one end. The generator trims contacts across w only, and extraction reads w and
+# l from the drawn MIM, so the unit still matches 4.5 x 5.5.
+proc caparray_upright {name x y contact} {
+    caparray_mim $name 0 0 5.5 4.5 ccov [caparray_coverage + 5.5 $contact]
+    select cell $name
+    rotate 90
+    move to [expr {$x - 0.6}] [expr {$y - 0.6}]
+    select clear
 }
 
 # Label beside the via, on bare metal2
@@ -106,6 +117,9 @@ proc draw_caparray {} {
             if {$role eq "dummy"} {
                 set anchor [expr {$column < 0 ? "+" : "-"}]
                 caparray_mim $name $x $y 4.5 5.5 ccov ${anchor}40
+            } elseif {$column == 0 && $row == 1} {
+                # top contact kept 1.9 um from the bottom edge, clear of C2's tie
+                caparray_upright $name $x $y 3.4
             } else {
                 caparray_mim $name $x $y 4.5 5.5
             }
@@ -114,7 +128,7 @@ proc draw_caparray {} {
 
     # dummy ring, contacts at the corners
     # The strips along y are 1.64 um wide, so that their metal5 stays 0.3 um
-    # inside the cell and the vsf of neighbouring pixels stays apart.
+    # inside the cell and the sheets of neighbouring pixels stay apart.
     set ring_bottom [caparray_bottom -2 -2.6]
     set ring_top [caparray_top 2 0.6]
     set ring_left 0.90
@@ -141,9 +155,11 @@ proc draw_caparray {} {
         select clear
     }
 
-    # vsf sheet: rows 2 and -2, the outer columns' upper and lower blocks, column 0
-    # The outer blocks stay open between rows -1, 0 and 1, so that no plate wider
-    # than 10 um runs more than 10 um along a vtw island (M5.f).
+    # vfl sheet: rows 2 and -2, the outer columns' upper and lower blocks, columns 0 to 3
+    # The left blocks stay open between rows -1, 0 and 1, so that no plate wider
+    # than 10 um runs more than 10 um along the vtw island (M5.f). On the right,
+    # columns 0 to 3 form one block, since a column drawn apart would run 13.6 um
+    # beside a wide plate at 0.24 um.
     set sheet_left [caparray_left -3 -0.6]
     set sheet_right [caparray_right 3 0.6]
     set lower [caparray_bottom -2 -0.6]
@@ -152,28 +168,31 @@ proc draw_caparray {} {
     caparray_rect m5 $sheet_left [caparray_bottom 2 -0.6] $sheet_right $upper
     foreach {left right} [list \
         $sheet_left [caparray_right -2 0.6] \
-        [caparray_left 0 -0.6] [caparray_right 0 0.6] \
-        [caparray_left 2 -0.6] $sheet_right] {
+        [caparray_left 0 -0.6] $sheet_right] {
         caparray_rect m5 $left $lower $right [caparray_top -1 0.6]
         caparray_rect m5 $left [caparray_bottom 1 -0.6] $right $upper
     }
 
-    # vtw islands, with a hole for the top plate stack
-    foreach {column stack} [list -1 $vflt_x 1 $vfl_x] {
+    # gaps of columns -1 (vtw island) and 1 (vfl sheet), each with a hole for a top plate stack
+    set gaps [list [caparray_top -1 0.6] [caparray_bottom 0 -0.6] \
+        [caparray_top 0 0.6] [caparray_bottom 1 -0.6]]
+    foreach {column stack hole} [list -1 $vflt_x $stack_y 1 $vfl_x $vtw_y] {
         set left [caparray_left $column -0.6]
         set right [caparray_right $column 0.6]
-        set gap_bottom [caparray_top -1 0.6]
-        set gap_top [caparray_bottom 0 -0.6]
-        caparray_rect m5 $left $gap_bottom [expr {$stack - 0.52}] $gap_top
-        caparray_rect m5 [expr {$stack + 0.52}] $gap_bottom $right $gap_top
-        caparray_rect m5 $left [caparray_top 0 0.6] $right [caparray_bottom 1 -0.6]
+        foreach {bottom top} $gaps {
+            if {$bottom < $hole && $hole < $top} {
+                caparray_rect m5 $left $bottom [expr {$stack - 0.52}] $top
+                caparray_rect m5 [expr {$stack + 0.52}] $bottom $right $top
+            } else {
+                caparray_rect m5 $left $bottom $right $top
+            }
+        }
     }
 
-    # vfl top plates: columns -2, 0, 1 and 2, joined by rows 2 and -2
-    # Column 1 is joined over its stack, 0.03 um off the column's centre.
-    foreach {column center} [list -2 [caparray_center -2] 0 [caparray_center 0] \
-        1 $vfl_x 2 [caparray_center 2]] {
-        foreach row {-2 -1 0 1} {
+    # vsf top plates: columns -2 and 2 whole, column 0 out to rows 2 and -2, joined by those rows
+    foreach {column rows} [list -2 {-2 -1 0 1} 0 {-2 1} 2 {-2 -1 0 1}] {
+        set center [caparray_center $column]
+        foreach row $rows {
             caparray_rect m6 [expr {$center - 0.82}] [caparray_top $row -0.2] \
                 [expr {$center + 0.82}] [caparray_bottom [expr {$row + 1}] 0.2]
         }
@@ -186,19 +205,32 @@ proc draw_caparray {} {
         }
     }
 
-    # vfl: the outer units of row 0, whole sides joined across the 0.6 um gap
+    # vsf: the outer units of row 0, whole sides joined across the 0.6 um gap
     foreach column {-3 2} {
         caparray_rect m6 [caparray_right $column -0.2] [caparray_bottom 0 0.2] \
             [caparray_left [expr {$column + 1}] 0.2] [caparray_top 0 -0.2]
     }
 
-    # vflt top plates, the mirror of column 1
-    foreach row {-1 0} {
-        caparray_rect m6 [expr {$vflt_x - 0.82}] [caparray_top $row -0.2] \
-            [expr {$vflt_x + 0.82}] [caparray_bottom [expr {$row + 1}] 0.2]
+    # vflt (column -1) and vtw (column 1) top plates, mirror images
+    # Column 1 is joined over its stack, 0.03 um off the column's centre.
+    foreach center [list $vflt_x $vfl_x] {
+        foreach row {-1 0} {
+            caparray_rect m6 [expr {$center - 0.82}] [caparray_top $row -0.2] \
+                [expr {$center + 0.82}] [caparray_bottom [expr {$row + 1}] 0.2]
+        }
     }
 
-    # dummy top plates to vsf, one TopVia1 at each corner
+    # C2's top plate down to the vfl sheet, on a metal5 tab of the unit above
+    # A strap ending in the gap would be 0.11 um short of MIM.e (TopMetal1 0.6 um
+    # from a MIM), so it runs 0.2 um onto the unit above, clear of that unit's contact.
+    set tie_x $middle
+    caparray_rect m5 [expr {$tie_x - 0.31}] [expr {$vtw_y - 0.31}] \
+        [expr {$tie_x + 0.31}] [caparray_bottom 1 -0.6]
+    caparray_square via5 $tie_x $vtw_y 0.62
+    caparray_rect m6 [expr {$tie_x - 0.82}] [caparray_top 0 -0.2] \
+        [expr {$tie_x + 0.82}] [caparray_bottom 1 0.2]
+
+    # dummy top plates to vfl, one TopVia1 at each corner
     set contact_bottom [expr {$ring_bottom + 0.18}]
     set contact_top [expr {$ring_bottom + 1.84}]
     foreach {outer inner side} [list \
@@ -219,9 +251,9 @@ proc draw_caparray {} {
 
     # stacks
     caparray_stack vflt $vflt_x $stack_y 1
-    caparray_stack vfl $vfl_x $stack_y 1
+    caparray_stack vfl $vfl_x $stack_y 0
     caparray_stack vdiff $middle 22.50 0
     caparray_stack vtw $vflt_x $vtw_y 0
-    caparray_stack vtw $vfl_x $vtw_y 0
-    caparray_stack vsf 10.55 30.24 0
+    caparray_stack vtw $vfl_x $vtw_y 1
+    caparray_stack vsf 10.55 $vtw_y 1
 }

@@ -159,6 +159,9 @@ proc draw_fe {} {
     fe_rect metal2 [expr {$vsfx - 0.35}] [expr {$vsfy - 0.35}] [expr {$source + 0.1}] [expr {$vsfy + 0.35}]
     fe_wire metal2 0.2 $right $bottom $right $vsfy
     fe_wire metal2 0.2 $source $mid $source $vsfy
+    # down to the stack point at y 26.37
+    fe_rect metal2 10.25 26.07 10.85 28.00
+    fe_rect metal2 10.25 27.70 11.73 28.00
     box values [fe_grid [expr {$vsfx - 0.3}]]um [fe_grid [expr {$vsfy - 0.3}]]um \
         [fe_grid [expr {$vsfx + 0.3}]]um [fe_grid [expr {$vsfy + 0.3}]]um
     label vsf c metal2
