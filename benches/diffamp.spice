@@ -18,17 +18,17 @@ ccouple vcouple xdut.vsf 100p
 
 * 0.5 fC into the twin's floating node at 3.2 ms through a 1 fF bench capacitor
 vkick kick 0 pwl(0 0 3.2m 0 3.20001m 0.5)
-ckick kick xdut.xda.vflt 1f
+ckick kick xdut.xda_vflt 1f
 
 .control
-save v(vdd) v(nreq_on) v(nreq_off) v(xdut.vdiff) v(xdut.xda.vtw)
+save v(vdd) v(nreq_on) v(nreq_off) v(xdut.vdiff) v(xdut.xda_vtw)
 tran 0.2u 4.2m 0 1u
 let half = v(vdd)/2
 let req = (v(nreq_on) lt half) or (v(nreq_off) lt half)
 let requests = vecmax(req*(time ge 1.05m))
 set requests = "$&requests"
 * uniform grid, so masked means are time averages
-linearize v(xdut.vdiff) v(xdut.xda.vtw)
+linearize v(xdut.vdiff) v(xdut.xda_vtw)
 
 * signal: vdiff steps up at 2.2 ms; the final value is a line through two late windows,
 * because the leak still drifts vdiff
@@ -48,7 +48,7 @@ let dstep = m1 + slope*(2.2m - t1) - v0
 let overshoot_pct = 100*vecmax((vd - vline)*during)/dstep
 
 * twin: vtw steps down at 3.2 ms
-let vt = v(xdut.xda.vtw)
+let vt = v(xdut.xda_vtw)
 let pre = (time ge 3.15m) and (time lt 3.2m)
 let v0 = mean(vt*pre)/mean(pre)
 let late1 = (time ge 3.8m) and (time lt 3.95m)
