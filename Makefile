@@ -4,8 +4,8 @@ CONFIG ?= signoff/pixel.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all sim demo test signoff layout layout-png crossed
-all: netlists layout
+.PHONY: all sim demo test signoff layout extracted layout-png crossed
+all: netlists layout extracted
 
 PYTHON_EXE ?= /opt/eda/bin/python
 MAGIC_RC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -18,6 +18,14 @@ build/layout/pixel.gds: layout/pixel.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGIC_RC) $(abspath layout/pixel.tcl) > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	@test -s $@ || { echo "$@: not written" >&2; tail -20 $(@D)/magic.log; exit 1; }
+
+# the extracted pixel that the benches simulate: Magic's netlist, by the sign-off's own
+# extraction, less the MIM dummies whose plates are one net (layout/shorted.tcl says why)
+extracted: build/extracted/pixel_sim.spice
+
+build/extracted/pixel_sim.spice: build/layout/pixel.gds build/netlist/pixel.spice layout/shorted.tcl
+	signoff extract signoff/pixel_drawn.toml pixel
+	tclsh layout/shorted.tcl build/extracted/pixel.spice $@
 
 # the layout picture in doc/
 layout-png: build/layout/pixel.gds

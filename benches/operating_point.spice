@@ -17,8 +17,10 @@
 .param i_casp = {0.8*i_diff}
 .param i_on = {i_diff/6}
 * OFF sits about 2 % from reset. At ff_hot it sits further out, because there the leak that the
-* twin's mismatch leaves moves vdiff by up to 15 mV toward OFF within a 20 ms trial.
-.param i_off = {(corner_id == 2 ? 1.77 : 1.68)*i_diff}
+* twin's mismatch leaves moves vdiff by up to 15 mV toward OFF within a 20 ms trial. On the drawn
+* pixel the reset level creeps 6 mV toward ON in the first milliseconds after release (vsf
+* recovering through C1), so the ratios are 12 % above the schematic's 1.68 and 1.77.
+.param i_off = {(corner_id == 2 ? 1.98 : 1.88)*i_diff}
 
 * refractory time
 .param i_refr = {corner_id == 2 ? 1.25n : 0.5n}

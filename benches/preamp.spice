@@ -1,9 +1,6 @@
 preamp: small-signal gain vpre/vpr against the slope factors of the preamp's own devices
 .include ../cells/pixel.spice
 .include fixture.spice
-* The side copies' held gates leave the extracted pixel's operating point unsolved at the default
-* gmin of 1e-12 S; a smaller one converges.
-.options gmin=1e-15
 
 * no row names a photocurrent: the 20 pA of row 1
 .param iph = 2e-11

@@ -1,6 +1,9 @@
 * threshold: OFF and ON thresholds of single steps from a fresh reset, and the reset margin
 .include ../cells/pixel.spice
 .include fixture.spice
+* On the extracted pixel some trials stop with 'timestep too small' at the tighter tolerance of the
+* other benches, near the slow release of the reset switch; these settings carry every trial.
+.options reltol=1e-3 itl4=100
 
 * light steps to light_to at 2 ms; the search sets light_to for each trial
 .param light_to = 1

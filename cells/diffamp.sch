@@ -27,9 +27,9 @@ C {devices/lab_pin.sym} 0 60 0 1 {name=l2 sig_type=std_logic lab=vfl}
 T {C1 = 20 units: gain of 20 with C2; m shares one
 mismatch draw, at 0.2 % a unit far inside the budget.
 4.5 x 5.5 um units: 27 and a dummy ring fit 45 um.
-vfl on the bottom plates: the kit model's series
-resistor sits on the top plate, and a floating node
-there gathers charge in ngspice's transient} -60 78 0 0 0.25 0.25 {layer=8}
+vfl and vflt on bottom plates only: the kit model's
+series resistor sits on the top plate, and a floating
+node there gathers charge in ngspice's transient} -60 78 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=xc2
 model=cap_cmim
 w=4.5e-6
@@ -37,10 +37,10 @@ l=5.5e-6
 m=1
 spiceprefix=""
 }
-N 0 220 0 190 {lab=vfl}
-C {devices/lab_pin.sym} 0 190 0 1 {name=l3 sig_type=std_logic lab=vfl}
-N 0 280 0 310 {lab=vdiff}
-C {devices/lab_pin.sym} 0 310 0 1 {name=l4 sig_type=std_logic lab=vdiff}
+N 0 220 0 190 {lab=vdiff}
+C {devices/lab_pin.sym} 0 190 0 1 {name=l3 sig_type=std_logic lab=vdiff}
+N 0 280 0 310 {lab=vfl}
+C {devices/lab_pin.sym} 0 310 0 1 {name=l4 sig_type=std_logic lab=vfl}
 T {C2 = 1 unit} -60 328 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 360 0 0 0 {name=xin
 l=4u
@@ -165,10 +165,10 @@ l=5.5e-6
 m=3
 spiceprefix=""
 }
-N 1100 -30 1100 -60 {lab=vflt}
-C {devices/lab_pin.sym} 1100 -60 0 1 {name=l29 sig_type=std_logic lab=vflt}
-N 1100 30 1100 60 {lab=vtw}
-C {devices/lab_pin.sym} 1100 60 0 1 {name=l30 sig_type=std_logic lab=vtw}
+N 1100 -30 1100 -60 {lab=vtw}
+C {devices/lab_pin.sym} 1100 -60 0 1 {name=l29 sig_type=std_logic lab=vtw}
+N 1100 30 1100 60 {lab=vflt}
+C {devices/lab_pin.sym} 1100 60 0 1 {name=l30 sig_type=std_logic lab=vflt}
 T {C2t = 3 units: vtw falls 0.35 V in 100 ms at
 ff 70 C; at 2 units the current source's output
 conductance leaves 8 mV on vdiff} 1040 78 0 0 0.25 0.25 {layer=8}

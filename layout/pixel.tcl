@@ -1024,7 +1024,7 @@ proc draw_caparray {} {
 
     # vfl sheet: rows 2 and -2, the outer columns' upper and lower blocks, columns 0 to 3
     # The left blocks stay open between rows -1, 0 and 1, so that no plate wider
-    # than 10 um runs more than 10 um along the vtw island (M5.f). On the right,
+    # than 10 um runs more than 10 um along the vflt island (M5.f). On the right,
     # columns 0 to 3 form one block, since a column drawn apart would run 13.6 um
     # beside a wide plate at 0.24 um.
     set sheet_left [caparray_left -3 -0.6]
@@ -1040,10 +1040,10 @@ proc draw_caparray {} {
         caparray_rect m5 $left [caparray_bottom 1 -0.6] $right $upper
     }
 
-    # gaps of columns -1 (vtw island) and 1 (vfl sheet), each with a hole for a top plate stack
+    # gaps of columns -1 (vflt island) and 1 (vfl sheet), each with a hole for the vtw stack
     set gaps [list [caparray_top -1 0.6] [caparray_bottom 0 -0.6] \
         [caparray_top 0 0.6] [caparray_bottom 1 -0.6]]
-    foreach {column stack hole} [list -1 $vflt_x $stack_y 1 $vfl_x $vtw_y] {
+    foreach {column stack hole} [list -1 $vflt_x $vtw_y 1 $vfl_x $vtw_y] {
         set left [caparray_left $column -0.6]
         set right [caparray_right $column 0.6]
         foreach {bottom top} $gaps {
@@ -1078,7 +1078,7 @@ proc draw_caparray {} {
             [caparray_left [expr {$column + 1}] 0.2] [caparray_top 0 -0.2]
     }
 
-    # vflt (column -1) and vtw (column 1) top plates, mirror images
+    # vtw top plates of columns -1 and 1, mirror images
     # Column 1 is joined over its stack, 0.03 um off the column's centre.
     foreach center [list $vflt_x $vfl_x] {
         foreach row {-1 0} {
@@ -1087,12 +1087,15 @@ proc draw_caparray {} {
         }
     }
 
-    # C2's top plate down to the vfl sheet, on a metal5 tab of the unit above
-    # A strap ending in the gap would be 0.11 um short of MIM.e (TopMetal1 0.6 um
-    # from a MIM), so it runs 0.2 um onto the unit above, clear of that unit's contact.
+    # C2's bottom plate joins the vfl sheet across the gap below it
+    caparray_rect m5 [caparray_left 0 -0.6] [caparray_top -1 0.6] \
+        [caparray_right 0 0.6] [caparray_bottom 0 -0.6]
+
+    # C2's top plate (vdiff) to a hole in the gap above it; its stack follows the shield.
+    # A strap ending in the gap would be 0.11 um short of MIM.e (TopMetal1 0.6 um from
+    # a MIM), so it runs 0.2 um onto the unit above, clear of that unit's contact.
     set tie_x $middle
-    caparray_rect m5 [expr {$tie_x - 0.31}] [expr {$vtw_y - 0.31}] \
-        [expr {$tie_x + 0.31}] [caparray_bottom 1 -0.6]
+    caparray_square m5 $tie_x $vtw_y 0.62
     caparray_square via5 $tie_x $vtw_y 0.62
     caparray_rect m6 [expr {$tie_x - 0.82}] [caparray_top 0 -0.2] \
         [expr {$tie_x + 0.82}] [caparray_bottom 1 0.2]
@@ -1117,10 +1120,18 @@ proc draw_caparray {} {
     caparray_rect m4 0.30 0.30 [expr {$width - 0.30}] [expr {$height - 0.30}]
 
     # stacks
-    caparray_stack vflt $vflt_x $stack_y 1
+    caparray_stack vflt $vflt_x $stack_y 0
+    # vdiff: from the hole above C2 on metal3, under the shield, to the core's point
+    box [expr {$middle - 0.7}] [expr {$vtw_y - 0.7}] [expr {$middle + 0.7}] [expr {$vtw_y + 0.7}]
+    erase m4
+    foreach layer {m3 m4} {caparray_square $layer $middle $vtw_y 0.60}
+    foreach layer {via3 via4} {caparray_square $layer $middle $vtw_y 0.20}
+    caparray_rect m3 [expr {$middle - 0.3}] 22.20 [expr {$middle + 0.3}] $vtw_y
+    caparray_square m2 $middle 22.50 0.60
+    caparray_square via2 $middle 22.50 0.20
+    caparray_label vdiff $middle 22.50
     caparray_stack vfl $vfl_x $stack_y 0
-    caparray_stack vdiff $middle 22.50 0
-    caparray_stack vtw $vflt_x $vtw_y 0
+    caparray_stack vtw $vflt_x $vtw_y 1
     caparray_stack vtw $vfl_x $vtw_y 1
     caparray_stack vsf 10.55 $vtw_y 1
 }

@@ -427,6 +427,31 @@ proc read_misses {} {
     return $misses
 }
 
+# ---- extraction filter (layout/shorted.tcl)
+
+proc check_filter {dir} {
+    source layout/shorted.tcl
+    set path [file join $dir dummies.spice]
+    if {[catch {lassign [filter_netlist [slurp $path]] kept dropped} err]} {
+        report FAIL filter/dummies "error: $err"
+    } else {
+        set left [lmap l [split $kept \n] {lindex [regexp -all -inline {\S+} $l] 0}]
+        if {$dropped == 2 && "X0" ni $left && "x3" ni $left && "X1" in $left && "X2" in $left
+                && "C0" in $left} {
+            report PASS filter/dummies "2 shorted MIMs left out, the MIM, the nFET and the wire capacitance kept"
+        } else {
+            report FAIL filter/dummies "dropped $dropped, kept [join $left]"
+        }
+    }
+    foreach name {continued no_subckt} {
+        if {[catch {filter_netlist [slurp [file join $dir $name.spice]]} err]} {
+            report PASS filter/$name "rejected: $err"
+        } else {
+            report FAIL filter/$name "accepted"
+        }
+    }
+}
+
 # ---- main
 
 set cases $argv
@@ -446,6 +471,7 @@ foreach path $cases {
 }
 check_structure
 check_rejects tests/cases/netlists
+check_filter tests/cases/extracted
 
 set misses [read_misses]
 set passed 0
