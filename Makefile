@@ -47,5 +47,5 @@ signoff: netlists
 	signoff run $(CONFIG)
 
 # each block's shortest bench at the crossed corners, outside CI; results in runs/crossed.txt
-crossed: netlists
+crossed: netlists extracted
 	tclsh runs/crossed.tcl

@@ -28,6 +28,15 @@ signal-free copy whose floating node sees the same devices at the same voltages,
 returns the charge it collects to the signal's node through Cx = C2t. doc/leakage.md gives each
 device's current and what the twin leaves.
 
+The pixel is drawn in one Magic script, layout/pixel.tcl, with the kit's device generators: a
+cell of 1983 um2 on a 44.74 x 45 um pitch, with the front end, the matched core (differencing amplifier,
+twin and comparator inputs) and the handshake logic side by side under the capacitor array. The
+array holds C1 (20 units), C2, the twin's C2t and Cx (3 units each) and a ring of dummies, with C2
+in the centre and C2t and Cx mirror images about it, over a metal4 shield on vss. The floating
+nodes sit on bottom plates only. make layout-png (layout/plot.py) draws doc/pixel_layout.png.
+
+![layout](doc/pixel_layout.png)
+
 | pin | direction | what it is |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
@@ -104,7 +113,8 @@ The project needs `signoff`, the sign-off command installed on this machine; it 
 row of the specification, and the project writes none of its checks. Its last line is the
 verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed
 is on the list of open items, signoff/pending, which CI prints. The other tools are xschem
-(netlists from the schematics), ngspice 45 with the kit's models, tclsh and GNU make.
+(netlists from the schematics), Magic (the layout), ngspice 45 with the kit's models, tclsh and GNU
+make; the sign-off runs KLayout's DRC deck, Magic's extraction and netgen itself.
 
 ## Use
 
@@ -117,16 +127,20 @@ threshold search, each on synthetic inputs with known answers):
 
     make test
 
-Other targets: `make netlists`, `make sim BENCH=threshold CORNER=ss_cold` (one bench at one
-corner), `make signoff` (the whole sign-off, 31 to 32 minutes on 8 cores and 180 to 200 minutes of
-CPU in the runs above). CI runs `.ci/run`.
+Other targets: `make netlists`, `make layout` (build/layout/pixel.gds), `make extracted` (the
+extracted pixel that the benches simulate), `make sim BENCH=threshold CORNER=ss_cold` (one bench at
+one corner), `make crossed` (each block's shortest bench at the crossed corners, outside CI, into
+runs/crossed.txt), `make layout-png` and `make signoff` (the whole sign-off of the pixel). CI runs
+`.ci/run`.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | the five leaves (xschem schematics and symbols) and pixel.spice above them |
+| layout/ | the Magic script of the drawn pixel, the netlist filter for the benches and the picture script |
 | benches/ | one ngspice deck per bench, the shared fixture and the operating point of each corner |
-| signoff/ | the configuration, the locked limits and the list of open items |
+| signoff/ | the configurations (the pixel's rows, and the drawn pixel alone), the locked limits and the list of open items |
+| runs/ | recorded runs outside CI: the crossed corners |
 | tests/ | the test runner, its cases and the planted faults |
 | doc/ | design review, design notes, the review table and the preamplifier derivation |

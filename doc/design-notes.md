@@ -249,3 +249,113 @@ slow release: the twin now starts its hold with a different share of the switch'
 its output sits nearer the top of its range (twin margin 60.6 mV against 66 mV). The net current
 at these levels also moves by about 1 fA with the simulator's tolerance (doc/leakage.md), so
 that row is near what the bench can resolve.
+
+## Third step: the drawn pixel
+
+The pixel is drawn by layout/pixel.tcl in four blocks side by side under the capacitor array:
+the front end (x 0 to 13.5 um), the matched core (13.5 to 35.5 um), the handshake logic (35.5
+to 44.74 um) and the array over all of them, with a metal4 shield on vss between the blocks'
+wiring (metal1 to metal3) and the array (metal5 and up). The failures below were met on the way,
+each found by the kit's DRC deck, by LVS or by a run on the extracted netlist.
+
+### Planning the array
+
+Twenty-seven 5 x 5 um units and a dummy ring do not fit 45 um with the MIM rules: units on
+different bottom-plate nets sit 1.44 um apart (0.6 um of metal5 around each MIM and the 0.24 um
+that M5.e asks between wide plates), which leaves no room for a ring beside seven columns. The
+units are now 4.5 x 5.5 um (1 % less area, the same perimeter), which fits seven columns and
+five rows inside a ring of 1.64 um strips. The refractory capacitor was a 4 x 4 um MIM, and the
+MIM layer has no room left for it. It is now the gate of a 2.2 x 1 um nFET (27 fF in inversion);
+function_tt and reset_settle were rerun on the schematic before the change landed (3 handshakes,
+2.56 us at tt).
+
+### Floating node on a top plate
+
+The kit's cap_cmim puts a 55 mOhm resistor in series with its first (top-plate) terminal. A
+floating node on that side gathers a charge error in ngspice's transient. In a two-element test
+an 820 fF MIM with its top plate floating moved 0.11 mV in 10 ms, and the same MIM the other way
+round did not move; the error did not change with reltol or abstol and changed sign with the
+integration method, so it is numerical. Three layouts ran into it:
+
+- The first array put vfl and vflt on the top plates. On the extracted pixel the OFF threshold at
+  tt moved from 1.9 % to 3.25 %, and the ON comparator fired at the bottom of the search, because
+  vdiff ran up by 3.4 mV/ms after each reset.
+- The second array put vfl on the bottom plates of C1 and Cx but kept C2 and C2t as before and
+  tied the sixteen MIM dummies' plates both to vfl. Row 4 failed (2 events at tt, 70 C) and the
+  -3 % ramp fired nothing: a shorted MIM dummy has the same series resistor, and the sixteen of
+  them moved vfl by about 0.07 mV per 10 ms on 820 fF in the two-element test. The ramp fired
+  again with the dummies taken out of the netlist.
+- The drawn array now has the floating nodes on bottom plates only (C2 and C2t turned over, their
+  top plates on vdiff and vtw), and `make extracted` leaves the shorted MIM dummies out of the
+  netlist that the benches simulate (layout/shorted.tcl). A shorted capacitor carries no current,
+  so the netlist is exact without them; LVS and the drawn configuration still see them.
+
+### Twin balance
+
+With vflt on the top plates of C2t, the vfl sheet surrounded the vtw island of C2t, and vfl saw
+12.7 fF of wiring to vtw against 2.5 fF for vflt. The twin's output swings 0.35 V over a 100 ms
+hold at ff_hot, so 10 fF of imbalance moves vdiff by about 85 mV: mismatch samples drifted 51 to
+75 mV. With C2t turned over, vtw is on the top plates of both columns and sees mirror images:
+3.5 fF to vfl against 2.4 fF to vflt.
+
+### Reset settling and the reset level
+
+vfl now carries 125 fF to the shield under its metal5 sheet, and the reset takes 9.6 us at tt,
+7.7 us at ss_cold and 6.9 us at ff_hot against 5 us (2.4 to 2.6 us on the schematic). Attempts,
+each on the extracted pixel at tt: twice the diffamp current gives 5.5 us (1.5 times: 6.8 us),
+at about 45 nW more; scaling vfl's capacitance to the shield by 0.5, 0.25 and 0 gives 8.9, 8.5
+and 7.6 us, so it is not the whole cause. The rest is the follower: the reset drags vsf with vfl
+through C1, and the 15 pA follower brings it back over milliseconds. The same recovery moves the
+reset level about 6 mV toward ON in the first milliseconds after release, which put the OFF
+threshold at 1.47 % (tt); the OFF comparator's current ratio is now 1.88 (1.98 at ff_hot)
+instead of 1.68 and 1.77.
+
+### Solver
+
+On the extracted pixel some transients stop with 'timestep too small' (node pd, or no cause
+given) a few hundred microseconds after an event, near the slow release of the reset switch.
+Which runs stop depends on the tolerances, not on the circuit: gmin 1e-15 (which the preamplifier
+bench's operating point needs), itl4 100, abstol 1e-13 and reltol 5e-4 each carried some runs
+and stopped others. The benches run at reltol 5e-4 and gmin 1e-15; the threshold search, whose
+many trials hit it most, at reltol 1e-3 with itl4 100.
+
+### Blocks
+
+- Front end: the generator put the guard ring 0.22 um from the gate on the side without a poly
+  contact (pSD.i, pSD.j, 49 errors); the ring is moved out by set_y_to_guard 0.32. The 10 um
+  gates of the follower's bias pair have a metal1 contact strip along the whole gate, which a
+  metal1 link touched (LVS short vb_sf to sfm); sfm is joined on metal2. The two diode wells
+  did not fit 1.8 um apart (NW.b1) beside the bias pair's well, so the diodes are turned and
+  stacked. Narrow via landings failed V1.c and M1.d until they were widened.
+- Core: via patches of two sizes left metal2 slivers (M2.a) and came within 0.2 um of the next
+  line (M2.b); the lines are now 0.22 um wide and enclose their vias. The generator's gate
+  contact runs along the whole 4 um switch gate, which put rst_b metal 0.15 um from the switch's
+  vfl contact; the switches now have their own short gate contact at the far end (2.7 um). The
+  vdd riser ran under the vflt stack but not under vfl's, so it is mirrored.
+- Logic: the 4 um gates also carry a contact strip along the gate, and a neighbour's gate line
+  touched one (LVS: refr shorted to pslow); the slow pull-up has a row of its own. Terminal
+  positions were taken half a grid step off the label, which left 5 nm slivers (M1.a); they are
+  taken at the label's corner now. A pFET drain line passed 0.15 um under the gate strip (M1.b)
+  and is drawn lower, and one n-well tap sat 0.2 um inside its well (NW.e, 0.24 um).
+- Array: plates of different nets 1.41 um apart gave 0.21 um of metal5, under M5.e (0.24 um,
+  which the deck checks only where both plates are wide); the columns moved out by 0.03 to
+  0.06 um. The floorplan's ring put metal5 on the cell edge, which would join the sheets of
+  neighbouring pixels; the side strips are 1.64 um wide and stay 0.3 um inside. C2's strap to
+  its hole ended 0.49 um from the next MIM (MIM.e); it runs 0.2 um onto that unit, clear of its
+  contact.
+- Top level: a vdd run along the top edge, as first planned, would have lain over the core's c_off
+  pin, and the array's own vss points sat on core metal2; vdd runs along the bottom and the left
+  edge, and vss reaches the shield at the blocks' own pins.
+
+### Crossed corners
+
+Each block's shortest bench ran once at the crossings of the supply and temperature ranges
+(`make crossed`, runs/crossed.txt, on the extracted pixel), each with the bias set and Vs of its
+own process corner. Two crossings fail. At ss, 1.08 V and 70 C the ss corner's Vs (0.51 V) leaves
+the preamplifier 20 pA, its gain 0.44, and a -6 % step fires nothing: the Vs that keeps row 5's
+100 mV of drain-source voltage at 0 C starves the stage at 70 C, so Vs must follow temperature, as
+the planned controller will make it do. At ff, 1.32 V and 0 C the ff corner's Vs (0.26 V) gives
+the preamplifier 290 nA and a gain of 1.73, under 1.8; the pixel still fires. At ss with best-case
+passives the function bench stops on the solver, as the r3 trials do. Everything else met its rows
+at every crossing, but reset_settle, which misses everywhere on the drawn pixel. The same runs on
+the schematic gave the same two failures.
