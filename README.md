@@ -52,60 +52,64 @@ nodes sit on bottom plates only. make layout-png (layout/plot.py) draws doc/pixe
 
 ## Results
 
-The table below is spec/table.md of the run `signoff run signoff/pixel.toml` of 2026-12-19
-(started 23:23, 30 min 44 s on 8 cores), copied here unchanged. Every figure comes from the
-schematic (xschem netlists with estimated wire loads, no layout yet), at the worst of the three
-corners (tt; ss_cold: ss, 1.08 V, 0 C; ff_hot: ff, 1.32 V, 70 C) unless the row names fewer.
-That run ended SIGNOFF FAIL, because signoff/pending did not yet name its new misses. With the
-list brought up to date, `.ci/run` on a clean clone (33 min 15 s, of which the sign-off about
-32 min) ended SIGNOFF OPEN with the same table; signoff/pending gives each open row with its
-figure and reason.
+The table below is spec/table.md of the run `signoff run signoff/pixel.toml` of 2026-12-20
+(started 05:20, 19 min 42 s on 8 cores, 111 min of CPU), copied here unchanged. Every figure
+comes from the extracted layout: Magic's netlist of layout/pixel.tcl with its wiring capacitance,
+less the shorted MIM dummies (make extracted), at the worst of the three corners (tt; ss_cold: ss,
+1.08 V, 0 C; ff_hot: ff, 1.32 V, 70 C) unless the row names fewer. The two preamplifier rows say
+"on the schematic" because their bench measures the slope factors on side copies of the preamp
+leaf; their gain is the extracted pixel's. That run ended SIGNOFF FAIL on its faults (see below);
+every row it missed is on signoff/pending, which gives each with its figure and reason.
+`signoff run signoff/pixel_drawn.toml` (DRC, LVS, extraction, the main function on the drawn pixel
+at every corner and the layout fault) ended SIGNOFF PASS in 11 s.
 
-The pixel meets rows 1, 2, 4, 5 and 6 at every corner they name, and row 3 at ss_cold (OFF sigma
-0.33 % over 30 samples, reset level at least 12.7 mV inside both trips). At ff_hot row 3 has no
-figure: 29 samples give an OFF sigma of 0.52 %, and sample 8 stops on a simulator time step.
-Open beyond that are the project's own budgets for the drift of the floating node (8.9 mV at tt,
-70 C, 1.08 V and 9.4 mV at ff_hot against 8 mV), its net current at ff_hot (+3.2 fA against
-+0.9 fA), its drift under mismatch, and the full-band noise (0.47 % against 0.32 %). Row 7, the
-model and the layout are later steps.
+On the drawn pixel the rows 1, 2 and 4 are met at every corner they name (OFF 1.93 %, ON 4.92 %;
+every step and the ramp; no event in the 100 ms at 70 C), and so are rows 5 and 6. Row 3 has no
+figure: 26 of its 60 mismatch runs stop on ngspice's "timestep too small". Open beyond that are
+the reset settling (6.6 to 9.2 us against 5 us), the floating node's drift at tt, 70 C (8.4 mV)
+and at ff_hot (12.3 mV) against 8 mV, its net current (+4.3 fA against +0.9 fA), the full-band
+noise (0.41 to 0.45 % against 0.32 %), and both circuit faults, which the sign-off does not count
+as caught: the C2 fault halves the gain and puts the ON threshold past the search's 10 %, so the
+threshold bench reports no figure, and the faulted pixel of the logic fault has no operating point
+in ngspice. Row 7 and the model are the next step.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OFF threshold, stepped decrement at 20 pA | at least 1.5, at most 3 | 1.8953 | % | tt iph=2e-11 | 1.8953 | 1.8953 | met on the schematic |
-| ON threshold, stepped increment at 20 pA | at least 3, at most 6 | 4.4902 | % | tt iph=2e-11 | 4.4902 | 4.4902 | met on the schematic |
-| -6% step: OFF events in 20 ms | at least 1 | 2 | events | ff_hot iph=2e-11 | 2 | 3 | met on the schematic |
-| -6% step: ON events in 20 ms | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met on the schematic |
-| +10% step: ON events in 20 ms | at least 1 | 1 | events | tt iph=2e-11 | 1 | 1 | met on the schematic |
-| +10% step: OFF events in 20 ms | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met on the schematic |
-| +1% step: events of either sign in 20 ms | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met on the schematic |
-| -1% step: events of either sign in 20 ms | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met on the schematic |
-| -3% ramp over 100 ms at 20 pA: OFF events | at least 1 | 1 | events | tt iph=2e-11 | 1 | 2 | met on the schematic |
+| OFF threshold, stepped decrement at 20 pA | at least 1.5, at most 3 | 1.9309 | % | tt iph=2e-11 | 1.9309 | 1.9309 | met |
+| ON threshold, stepped increment at 20 pA | at least 3, at most 6 | 4.9168 | % | tt iph=2e-11 | 4.9168 | 4.9168 | met |
+| -6% step: OFF events in 20 ms | at least 1 | 3 | events | ss_cold iph=2e-11 | 3 | 6 | met |
+| -6% step: ON events in 20 ms | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
+| +10% step: ON events in 20 ms | at least 1 | 1 | events | tt iph=2e-11 | 1 | 1 | met |
+| +10% step: OFF events in 20 ms | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
+| +1% step: events of either sign in 20 ms | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
+| -1% step: events of either sign in 20 ms | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
+| -3% ramp over 100 ms at 20 pA: OFF events | at least 1 | 1 | events | tt iph=2e-11 | 1 | 1 | met |
 | OFF threshold sigma over mismatch samples | at most 0.5 |  | % |  |  |  | not measured |
 | settled reset level inside both comparator thresholds, least margin of every sample | at least 0 |  | mV |  |  |  | not measured |
-| events in the 100 ms after reset under constant 20 pA, 70 C, 1.08 V | at most 0 | 0 | events | tt iph=2e-11 temp=70 vdd=1.08 | 0 | 0 | met on the schematic |
-| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA | at least 30 | 88.02 | Hz | ff_hot iph=2e-11 | 88.02 | 97.92 | met on the schematic |
-| photoreceptor step at 200 pA: overshoot (stability of the photoreceptor loop) | at most 10 | 2.6502 | % | ss_cold iph=2e-10 | 2.9051e-05 | 2.6502 | met on the schematic |
-| preamplifier nFET drain-source voltage, least of 20 pA and 200 pA | at least 100 | 153.88 | mV | ss_cold iph=2e-10 | 153.88 | 290.09 | met on the schematic |
-| static supply power at 20 pA | at most 170 | 110.58 | nW | tt iph=2e-11 | 110.58 | 110.58 | met on the schematic |
+| events in the 100 ms after reset under constant 20 pA, 70 C, 1.08 V | at most 0 | 0 | events | tt iph=2e-11 temp=70 vdd=1.08 | 0 | 0 | met |
+| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA | at least 30 | 85.469 | Hz | ff_hot iph=2e-11 | 85.469 | 96.103 | met |
+| photoreceptor step at 200 pA: overshoot (stability of the photoreceptor loop) | at most 10 | 6.1597 | % | ss_cold iph=2e-10 | 4.2476e-05 | 6.1597 | met |
+| preamplifier nFET drain-source voltage, least of 20 pA and 200 pA | at least 100 | 153.88 | mV | ss_cold iph=2e-10 | 153.88 | 290.1 | met |
+| static supply power at 20 pA | at most 170 | 112.89 | nW | tt iph=2e-11 | 112.89 | 112.89 | met |
 | model OFF threshold minus transistor OFF threshold, magnitude, at 20 pA | at most 0.3 |  | % |  |  |  | not measured |
-| -6% step at 20 pA: complete four-phase handshakes | at least 1 | 3 | events | tt iph=2e-11 | 3 | 3 | met on the schematic |
-| differencing amplifier, closed-loop step: overshoot | at most 10 | 0.0038412 | % | ff_hot | 0.0011141 | 0.0038412 | met on the schematic |
-| requests in the 10 ms after the power-on reset, at 20 pA | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met on the schematic |
+| -6% step at 20 pA: complete four-phase handshakes | at least 1 | 4 | events | tt iph=2e-11 | 4 | 4 | met |
+| differencing amplifier, closed-loop step: overshoot | at most 10 | 0.0049179 | % | ff_hot | 0.003531 | 0.0049179 | met |
+| requests in the 10 ms after the power-on reset, at 20 pA | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
 | OFF threshold sigma over mismatch samples (stretch) | at most 0.35 |  | % |  |  |  | not measured (stretch) |
-| front-end noise at 20 pA from .noise, 1 to 100 Hz, in contrast rms (stretch) | at most 0.3 | 0.29504 | % | ff_hot iph=2e-11 | 0.26276 | 0.29504 | met on the schematic (stretch) |
-| vdiff within 1 mV of its reset level after an OFF event's reset closes the switch | at most 5 | 2.4087 | us | tt iph=2e-11 | 1.2311 | 2.4087 | met on the schematic |
-| net current into the floating node over 100 ms from reset, + toward ON | at least -2.8, at most 0.9 | 3.2494 | fA | ff_hot iph=2e-11 vdd=1.32 | -2.1328 | 3.2494 | missed on the schematic |
-| largest move of vdiff in the 100 ms after reset, constant 20 pA, 70 C, 1.08 V | at most 8 | 8.8925 | mV | tt iph=2e-11 temp=70 vdd=1.08 | 1.0515 | 8.8925 | missed on the schematic |
-| largest move of vdiff in the 100 ms after reset, constant 20 pA | at most 8 | 9.3741 | mV | ff_hot iph=2e-11 | 9.3741 | 9.3741 | missed on the schematic |
-| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 60.609 | mV | ff_hot iph=2e-11 temp=70 vdd=1.08 | 60.609 | 141.49 | met on the schematic |
-| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 61.456 | mV | ff_hot iph=2e-11 | 61.456 | 61.456 | met on the schematic |
+| front-end noise at 20 pA from .noise, 1 to 100 Hz, in contrast rms (stretch) | at most 0.3 | 0.29394 | % | ss_cold iph=2e-11 | 0.26148 | 0.29394 | met (stretch) |
+| vdiff within 1 mV of its reset level after an OFF event's reset closes the switch | at most 5 | 9.1944 | us | tt iph=2e-11 | 6.5705 | 9.1944 | missed |
+| net current into the floating node over 100 ms from reset, + toward ON | at least -2.8, at most 0.9 | 4.263 | fA | ff_hot iph=2e-11 vdd=1.32 | 2.2065 | 4.263 | missed |
+| largest move of vdiff in the 100 ms after reset, constant 20 pA, 70 C, 1.08 V | at most 8 | 8.3955 | mV | tt iph=2e-11 temp=70 vdd=1.08 | 5.1539 | 8.3955 | missed |
+| largest move of vdiff in the 100 ms after reset, constant 20 pA | at most 8 | 12.277 | mV | ff_hot iph=2e-11 | 12.277 | 12.277 | missed |
+| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 59.683 | mV | ff_hot iph=2e-11 temp=70 vdd=1.08 | 59.683 | 139.14 | met |
+| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 60.421 | mV | ff_hot iph=2e-11 | 60.421 | 60.421 | met |
 | largest move of vdiff in the 100 ms after reset, every mismatch sample | at most 8 |  | mV |  |  |  | not measured |
-| leakage twin, closed-loop step of charge into its floating node: overshoot | at most 10 | 2.7456 | % | ff_hot | 0.006249 | 2.7456 | met on the schematic |
-| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA: one dominant pole from the follower | at most 150 | 97.92 | Hz | ss_cold iph=2e-11 | 88.02 | 97.92 | met on the schematic |
-| front-end noise at 20 pA from .noise, 1 Hz to 100 kHz, in contrast rms: at most 1/6 of the OFF distance | at most 0.32 | 0.46924 | % | ss_cold iph=2e-11 | 0.42903 | 0.46924 | missed on the schematic |
-| preamplifier small-signal gain vpre/vpr at 20 pA | at least 1.8, at most 2.4 | 1.8892 |  | ff_hot | 1.8892 | 2.0801 | met on the schematic |
-| simulated preamplifier gain against kn (1/kp1 + 1/kp2) from the same devices | at most 10 | 0.50248 | % | tt | 0.1691 | 0.50248 | met on the schematic |
-| vpr above the 8 UT that the photoreceptor's amplifier and cascode need, at 20 and 200 pA | at least 8 | 10.261 | UT | ff_hot iph=2e-11 vdd=1.08 | 10.261 | 13.646 | met on the schematic |
+| leakage twin, closed-loop step of charge into its floating node: overshoot | at most 10 | 0.021088 | % | ss_cold | 0.0025819 | 0.021088 | met |
+| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA: one dominant pole from the follower | at most 150 | 96.103 | Hz | ss_cold iph=2e-11 | 85.469 | 96.103 | met |
+| front-end noise at 20 pA from .noise, 1 Hz to 100 kHz, in contrast rms: at most 1/6 of the OFF distance | at most 0.32 | 0.44775 | % | ss_cold iph=2e-11 | 0.40573 | 0.44775 | missed |
+| preamplifier small-signal gain vpre/vpr at 20 pA | at least 1.8, at most 2.4 | 1.8879 |  | ff_hot | 1.8879 | 2.0805 | met on the schematic |
+| simulated preamplifier gain against kn (1/kp1 + 1/kp2) from the same devices | at most 10 | 0.50743 | % | tt | 0.15233 | 0.50743 | met on the schematic |
+| vpr above the 8 UT that the photoreceptor's amplifier and cascode need, at 20 and 200 pA | at least 8 | 10.243 | UT | ff_hot iph=2e-11 vdd=1.08 | 10.243 | 13.644 | met |
 
 ## Tools
 

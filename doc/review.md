@@ -3,7 +3,10 @@
 Each finding of the design review of the plan (R1 to R11, first round; R12 to R16, second round
 after the first cut), the bench or row that shows how it is handled, and its figure. Figures are
 from the schematic, `signoff run signoff/pixel.toml` of 2026-12-19 (started 23:23), the run that
-made the results table in the README. Where a row is open, signoff/pending gives the reason.
+made the results table in the README until the pixel was drawn. Where a row is open, signoff/pending
+gives the reason. On the drawn pixel R2's figure changed: the reset settles in 6.6 to 9.2 us, over
+the 5 us budget (open, doc/design-notes.md "Reset settling and the reset level"); the README's
+table now comes from the extracted layout.
 
 | id | finding | shown by | figure | status |
 |---|---|---|---|---|
