@@ -54,7 +54,8 @@ while {[llength $queue] || [dict size $running]} {
 
 set fh [open runs/crossed.txt w]
 puts $fh "# Crossed corners, from `make crossed` (runs/crossed.tcl), [clock format [clock seconds] -format %Y-%m-%d]."
-puts $fh "# Each corner takes the bias set and Vs of its own process corner (corner_id)."
+puts $fh "# Each corner takes the bias set and Vs of its own process corner (corner_id). The pixel is the"
+puts $fh "# extracted layout that signoff/pixel.toml lists; rows marked on the schematic use leaf copies."
 foreach corner $corners {
     foreach bench $benches {
         foreach line [dict get $results "$corner $bench"] { puts $fh "$corner $bench: $line" }

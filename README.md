@@ -59,7 +59,9 @@ less the shorted MIM dummies (make extracted), at the worst of the three corners
 1.08 V, 0 C; ff_hot: ff, 1.32 V, 70 C) unless the row names fewer. The two preamplifier rows say
 "on the schematic" because their bench measures the slope factors on side copies of the preamp
 leaf; their gain is the extracted pixel's. That run ended SIGNOFF FAIL on its faults (see below);
-every row it missed is on signoff/pending, which gives each with its figure and reason.
+every row it missed is on signoff/pending, which gives each with its figure and reason. With
+the list brought up to date, `.ci/run` on a clean clone (26 min 57 s on 8 cores) ended SIGNOFF OPEN
+with the same table.
 `signoff run signoff/pixel_drawn.toml` (DRC, LVS, extraction, the main function on the drawn pixel
 at every corner and the layout fault) ended SIGNOFF PASS in 11 s.
 
