@@ -24,7 +24,14 @@ let bisect_reset = vector(2)*0
 let bisect_finished = vector(2)*0
 let bisect_threshold = vector(2)*0
 
-while bisect_side lt 2
+* a deck that sets bisect_sides = 1 searches the OFF side alone, and leaves out the handshakes
+if $?bisect_sides
+  let bisect_last = $bisect_sides
+else
+  let bisect_last = 2
+end
+
+while bisect_side lt bisect_last
   let bisect_lo = 0.9
   let bisect_hi = 10
   let bisect_level = 10
@@ -57,8 +64,9 @@ while bisect_side lt 2
       end
     end
 
-    * handshake: 200 us to acknowledge and release the request
-    if bisect_fired
+    * handshake: 200 us to acknowledge and release the request, for the reset margin, which the
+    * OFF side alone does not give
+    if bisect_fired and (bisect_last gt 1)
       let bisect_t_request = time[length(time)-1]
       let bisect_v_trip = v(xdut.vdiff)[length(time)-1]
       let bisect_v_reset = v(xdut.vdiff)[floor(mean(time le 2m)*length(time) + 0.5) - 1]
