@@ -4,7 +4,7 @@ CONFIG ?= signoff/pixel.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all sim demo test signoff layout extracted layout-png crossed
+.PHONY: all sim demo test signoff layout extracted layout-png crossed model-sweep datasheet
 all: netlists layout extracted
 
 PYTHON_EXE ?= /opt/eda/bin/python
@@ -49,3 +49,12 @@ signoff: netlists
 # each block's shortest bench at the crossed corners, outside CI; results in runs/crossed.txt
 crossed: netlists extracted
 	tclsh runs/crossed.tcl
+
+# the model's threshold against photocurrent at each corner, outside CI; results in runs/model_sweep.txt
+model-sweep: netlists extracted
+	tclsh runs/model_sweep.tcl
+
+# the datasheet's characteristics table from the last `make signoff`; RUN names that run
+RUN ?= the last run in build/signoff/pixel
+datasheet:
+	tclsh doc/datasheet.tcl "$(RUN)"

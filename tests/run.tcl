@@ -1,6 +1,7 @@
 # usage: tclsh tests/run.tcl ?case.spice ...?
 # Cases: tests/cases/*.spice run by ngspice -b, judged by their '* expect:' line;
-# tests/cases/netlists/*.spice are wrong netlists the structure checks must reject.
+# tests/cases/netlists/*.spice are wrong netlists the structure checks must reject;
+# tests/cases/model/cases.txt runs the model in Icarus and Verilator.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
@@ -452,6 +453,80 @@ proc check_filter {dir} {
     }
 }
 
+# ---- model (model/pixel_model.sv) in both simulators
+
+proc model_builds {} {
+    global root work
+    set dir [file join $work model]
+    file mkdir $dir
+    set sources [list [file join $root model pixel_model.sv] [file join $root model pixel_model_tb.sv]]
+    set runs {}
+    if {[catch {exec iverilog -g2012 -o [file join $dir model.vvp] {*}$sources 2>@1} err]} {
+        report FAIL model/icarus_build "iverilog: $err"
+    } else {
+        dict set runs icarus [list vvp -n [file join $dir model.vvp]]
+    }
+    if {[catch {exec verilator --binary --timing -Wno-fatal -Wno-lint --top-module pixel_model_tb \
+            -Mdir [file join $dir verilator] -o model {*}$sources 2>@1} err]} {
+        report FAIL model/verilator_build "verilator: [string range $err end-400 end]"
+    } else {
+        dict set runs verilator [list [file join $dir verilator model]]
+    }
+    return $runs
+}
+
+# one case in one simulator: {ok text}
+proc model_case {command params plusargs expect} {
+    set failed [catch {exec {*}$command +pixel_params=$params {*}$plusargs 2>@1} out]
+    if {[lindex $expect 0] eq "fails"} {
+        set want [lindex $expect 1]
+        if {!$failed} { return [list 0 "ran to the end; expected to stop with '$want'"] }
+        if {[string first $want $out] < 0} { return [list 0 "stopped without '$want': [string range $out 0 200]"] }
+        return [list 1 "stopped: $want"]
+    }
+    if {$failed} { return [list 0 "failed: [string range $out 0 300]"] }
+    set seen {}
+    foreach {name op value} $expect {
+        if {![regexp -line "^$name = (\\S+)\$" $out -> got] || ![is_number $got]} {
+            return [list 0 "no $name in the output"]
+        }
+        if {![expr "\$got $op \$value"]} {
+            return [list 0 "$name = $got, expected $op $value"]
+        }
+        if {"$name=$got" ni $seen} { lappend seen "$name=$got" }
+    }
+    return [list 1 [join $seen " "]]
+}
+
+proc check_model {dir} {
+    set runs [model_builds]
+    set table [file join $dir cases.txt]
+    if {![file exists $table]} {
+        report FAIL model/cases "$table missing"
+        return
+    }
+    foreach line [split [slurp $table] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+        if {[catch {lassign $line name params plusargs expect} err] || [llength $line] != 4} {
+            report FAIL model/cases "unreadable line '$line'"
+            continue
+        }
+        set verdicts {}
+        set ok 1
+        foreach simulator {icarus verilator} {
+            if {![dict exists $runs $simulator]} {
+                set ok 0
+                lappend verdicts "$simulator: not built"
+                continue
+            }
+            lassign [model_case [dict get $runs $simulator] [file join $dir $params] $plusargs $expect] good text
+            set ok [expr {$ok && $good}]
+            lappend verdicts "$simulator: $text"
+        }
+        report [expr {$ok ? "PASS" : "FAIL"}] model/$name [join $verdicts "; "]
+    }
+}
+
 # ---- main
 
 set cases $argv
@@ -472,6 +547,7 @@ foreach path $cases {
 check_structure
 check_rejects tests/cases/netlists
 check_filter tests/cases/extracted
+check_model tests/cases/model
 
 set misses [read_misses]
 set passed 0

@@ -1,0 +1,74 @@
+* model block: differencing amplifier with its twin and the comparators, fed by the front end
+.include header.spice
+.include cells.spice
+.include array.spice
+.include differencing_wiring.spice
+
+* The front end drives vsf, because the reset's kick on vsf returns through the photoreceptor's
+* loop over milliseconds and moves the reset level. The light rises by dlight at 2 ms; the reset
+* is held to 1 ms, as in every bench window.
+.param dlight = 0
+vlight light 0 pwl(0 1 2m 1 2.01m {1 + dlight})
+bphoto pd 0 i = {iph}*v(light)
+bdark pd 0 i = 1f*pwr(2, (temper - 25)/8)
+cpd pd 0 100f
+vack ack_src 0 pwl(0 {vdd} 1m {vdd} 1.00001m 0)
+rack ack_src ack 1k
+
+xpr vdd 0 pd vpr vb_pr vcas photoreceptor
+xpa vdd 0 vpr vpre vs preamp
+xsf vdd 0 vpre vsf vb_sf sf
+xda vdd 0 vsf vdiff rst rst_b vb_diff vcasp diffamp
+xca vdd 0 vdiff ack nreq_on nreq_off rst rst_b vb_on vb_off vb_refr cmp_aer
+
+.control
+save v(vdd) v(vsf) v(vdiff) v(rst) v(nreq_on) v(nreq_off)
+tran 1u 22m 0 10u
+let half = v(vdd)/2
+meas tran release_s when v(rst)=half fall=1
+meas tran step_level_v find v(vdiff) at=2m
+meas tran drift_end_v find v(vdiff) at=22m
+meas tran vsf_end_v find v(vsf) at=22m
+
+* leak: a line through vdiff at the step time and at the end of the window; the reset level is
+* that line at the release
+let leak_v_per_s = (drift_end_v - step_level_v)/20m
+let reset_level_v = step_level_v - leak_v_per_s*(2m - release_s)
+let refractory_s = release_s - 1m
+let requests = vecmax((v(nreq_on) lt half) or (v(nreq_off) lt half))
+print reset_level_v leak_v_per_s refractory_s
+set quiet_end = "$&drift_end_v"
+set quiet_vsf = "$&vsf_end_v"
+set quiet_requests = "$&requests"
+
+* Light up 3 %: vsf falls and vdiff rises toward ON, short of it
+alterparam dlight = 30m
+reset
+tran 1u 22m 0 10u
+meas tran on_vdiff_v find v(vdiff) at=22m
+meas tran on_vsf_v find v(vsf) at=22m
+let half = v(vdd)/2
+let requests = $quiet_requests + vecmax((v(nreq_on) lt half) or (v(nreq_off) lt half))
+let diff_gain_on = (on_vdiff_v - $quiet_end)/($quiet_vsf - on_vsf_v)
+set on_requests = "$&requests"
+set on_gain = "$&diff_gain_on"
+
+* Light down 0.6 %: vdiff falls toward OFF, short of it even at ff_hot (trip about 11 mV). The
+* amplifier's gain differs on the two sides of its reset level by a few per cent.
+alterparam dlight = -6m
+reset
+tran 1u 22m 0 10u
+meas tran off_vdiff_v find v(vdiff) at=22m
+meas tran off_vsf_v find v(vsf) at=22m
+let half = v(vdd)/2
+let requests = $on_requests + vecmax((v(nreq_on) lt half) or (v(nreq_off) lt half))
+let diff_gain_off = ($quiet_end - off_vdiff_v)/(off_vsf_v - $quiet_vsf)
+let diff_gain_on = $on_gain
+
+if requests > 0
+  echo "Error: a request in the block run, so the differencing gain and the leak are not read"
+else
+  print diff_gain_on diff_gain_off
+end
+.endc
+.end
