@@ -4,7 +4,7 @@ CONFIG ?= signoff/pixel.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all sim demo test signoff layout extracted layout-png crossed
+.PHONY: all sim demo test signoff layout extracted layout-png crossed mismatch freq window por plots
 all: netlists layout extracted
 
 PYTHON_EXE ?= /opt/eda/bin/python
@@ -49,3 +49,31 @@ signoff: netlists
 # each block's shortest bench at the crossed corners, outside CI; results in runs/crossed.txt
 crossed: netlists extracted
 	tclsh runs/crossed.tcl
+
+# sweeps for the datasheet, outside CI; results in runs/, plots in doc/
+SWEEP_JOBS ?= 3
+
+# row 3's OFF threshold sample by sample, extracted and schematic (about 124 threshold runs)
+mismatch: netlists extracted
+	tclsh runs/mismatch.tcl $(SWEEP_JOBS)
+
+# the front end's response from the light to vsf at the three corners, extracted and schematic
+freq: netlists extracted
+	tclsh runs/freq.tcl $(SWEEP_JOBS)
+
+# row 2's steps on the extracted pixel from 2 pA to 2 nA, each corner with its own Vs
+window: netlists extracted
+	tclsh runs/window.tcl $(SWEEP_JOBS)
+
+# the shortest power-on hold of ack, at 20 pA and at each corner's low end of the window
+por: netlists extracted runs/window.txt
+	tclsh runs/por.tcl $(SWEEP_JOBS)
+
+# the datasheet's plots from the recorded runs; runs/plot.py needs matplotlib
+plots: doc/freq_response.png doc/mismatch_off.png
+
+doc/freq_response.png: runs/freq_response.txt runs/plot.py
+	python3 runs/plot.py freq $< $@
+
+doc/mismatch_off.png: runs/mismatch_off.txt runs/plot.py
+	python3 runs/plot.py mismatch $< $@

@@ -12,5 +12,10 @@ let mag = abs(v(xdut.vsf))
 let h0 = mag[0]
 let rel = mag/h0
 meas ac f3db_hz when rel=0.7071068 fall=1
+
+* the curve, into the run's own folder, for the datasheet's plot (make freq)
+set wr_vecnames
+set wr_singlescale
+wrdata response.txt mag rel
 .endc
 .end

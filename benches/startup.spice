@@ -4,21 +4,26 @@
 .param t_supply = 100u
 * The follower charges C1 at about 20 V/s, so the power-on reset holds until the front end settles.
 .param t_hold = 60m
+* count window after the hold; make por moves both
+.param t_count = 10m
+.csparam hold_end = {t_hold}
+.csparam count_end = {t_hold + t_count}
 
 vlight light 0 dc 1
 
 .control
 save v(vdd) v(ack) v(nreq_on) v(nreq_off) v(xdut.vsf)
-tran 10u 70m 0 20u
-let win_from = 60m
-let win_to = 70m
+tran 10u $&count_end 0 20u
+let win_from = hold_end
+let win_to = count_end
 .include events.spice
 let requests = on_events + off_events
 
-* front end settled: last time vsf is 1 mV or more from its level at the end of the hold
-meas tran vsf_held find v(xdut.vsf) at=59.9m
+* front end settled: last time vsf is 1 mV or more from its level 0.1 ms before the hold ends
+let held_at = hold_end - 0.1m
+meas tran vsf_held find v(xdut.vsf) at=$&held_at
 let far = abs(v(xdut.vsf) - vsf_held) ge 1m
-let before = time lt 59.9m
+let before = time lt held_at
 let settle_ms = 1000*vecmax(time*far*before)
 print requests settle_ms
 .endc
