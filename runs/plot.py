@@ -65,25 +65,33 @@ def mismatch(text, png):
             values.setdefault((netlist, corner), []).append(float(words[3]))
     summary = dict(((netlist, corner), (mean, sigma)) for corner, netlist, mean, sigma in
                    re.findall(r"(?m)^# (\w+) +(\w+) .*mean (\S+) %, sigma (\S+) %", text))
+    floors = dict(((netlist, corner), int(count)) for corner, netlist, count in
+                  re.findall(r"(?m)^# (\w+) +(\w+) .*; (\d+) fired at the search's 0.9 % floor", text))
     every = [value for group in values.values() for value in group]
-    low, high = min(every), max(every)
-    step = 0.1
-    edges = [round(low / step) * step - step / 2 + step * n for n in range(int((high - low) / step) + 3)]
-    figure, panels = plt.subplots(1, 2, figsize=(6, 3.2), sharex=True, sharey=True)
+    step = 0.2
+    first = int(min(every) / step) * step
+    edges = [first + step * n for n in range(int((max(every) - first) / step) + 2)]
+    figure, panels = plt.subplots(1, 2, figsize=(6, 3.4), sharex=True, sharey=True)
+    tallest = 0
     for axes, netlist in zip(panels, ("schematic", "extracted")):
         for corner in ("ss_cold", "ff_hot"):
             found = values.get((netlist, corner), [])
             label = f"{corner}: {len(found)} of {totals.get((netlist, corner), 0)}"
             if (netlist, corner) in summary:
                 label += ", sigma {1} %".format(*summary[netlist, corner])
-            axes.hist(found, bins=edges, color=COLOURS[corner], alpha=0.55, label=label)
+            if (netlist, corner) in floors:
+                label += f"\n({floors[netlist, corner]} more below 0.9 %)"
+            counts, _, _ = axes.hist(found, bins=edges, color=COLOURS[corner], alpha=0.55, label=label)
+            tallest = max(tallest, max(counts, default=0))
         axes.set_title(f"{netlist}", fontsize=10)
         axes.set_xlabel("OFF threshold (%)")
         axes.legend(fontsize=7, loc="upper right", title="samples with a figure", title_fontsize=7)
     panels[0].set_ylabel("samples")
+    panels[0].set_ylim(0, tallest * 1.9)
     panels[0].yaxis.set_major_locator(MaxNLocator(integer=True))
     figure.tight_layout(rect=(0, 0.05, 1, 1))
-    save(figure, png, f"{run_line(lines)} (runs/mismatch_off.txt); 30 samples each, 1.08 V, 20 pA")
+    save(figure, png, f"{run_line(lines)} (runs/mismatch_off.txt); 30 samples each, 1.08 V, 20 pA; "
+                      "schematic and extracted layout")
 
 
 if __name__ == "__main__":
