@@ -1,6 +1,6 @@
 """Draws the datasheet's plots in doc/ from the recorded runs (make plots).
 
-usage: python3 runs/plot.py freq|mismatch RESULTS.txt PLOT.png
+usage: python3 runs/plot.py freq|mismatch|threshold RESULTS.txt PLOT.png
 """
 import re
 import sys
@@ -17,7 +17,7 @@ COLOURS = {"tt": "tab:green", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 def run_line(lines):
     """The header's first two lines name the make target, the script and the date."""
     words = " ".join(line.lstrip("# ").strip() for line in lines[:2])
-    found = re.search(r"`(make \w+)`.*?(\d{4}-\d{2}-\d{2})", words)
+    found = re.search(r"`(make [\w-]+)`.*?(\d{4}-\d{2}-\d{2})", words)
     return f"{found[1]}, {found[2]}" if found else "runs/"
 
 
@@ -94,7 +94,33 @@ def mismatch(text, png):
                       "schematic and extracted layout")
 
 
+def threshold(text, png):
+    lines = text.splitlines()
+    table = [line.split("\t") for line in lines if line and not line.startswith("#")]
+    names, rows = table[0], table[1:]
+    column = {name: number for number, name in enumerate(names)}
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in ("tt", "ss_cold", "ff_hot"):
+        for name, style in (("off_model_pct", "-"), ("on_model_pct", "--")):
+            points = [(float(row[column["iph_a"]]), float(row[column[name]])) for row in rows
+                      if row[0] == corner and row[column[name]] != "-"]
+            axes.semilogx([x for x, _ in points], [y for _, y in points], style, marker=".",
+                          color=COLOURS[corner], linewidth=1.2,
+                          label=f"{corner}, {'OFF' if name.startswith('off') else 'ON'}")
+    axes.axhspan(1.5, 3.0, color="0.9", zorder=0)
+    axes.axvspan(2e-11, 2e-10, color="0.95", zorder=0)
+    axes.set_ylim(0, 10)
+    axes.set_xlabel("photocurrent (A)")
+    axes.set_ylabel("threshold (% contrast)")
+    axes.set_title("Model thresholds against photocurrent, one Vs per corner", fontsize=10)
+    axes.grid(True, which="major", linewidth=0.3)
+    axes.legend(fontsize=7, loc="upper right", ncol=3)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    save(figure, png, f"{run_line(lines)} (runs/model_sweep.txt), model in Icarus; "
+                      "shaded: row 1's OFF window, 20 to 200 pA")
+
+
 if __name__ == "__main__":
     kind, results, png = sys.argv[1:4]
     with open(results) as stream:
-        {"freq": freq, "mismatch": mismatch}[kind](stream.read(), png)
+        {"freq": freq, "mismatch": mismatch, "threshold": threshold}[kind](stream.read(), png)

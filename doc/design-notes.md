@@ -359,3 +359,62 @@ the preamplifier 290 nA and a gain of 1.73, under 1.8; the pixel still fires. At
 passives the function bench stops on the solver, as the r3 trials do. Everything else met its rows
 at every crossing, but reset_settle, which misses everywhere on the drawn pixel. The same runs on
 the schematic gave the same two failures.
+
+## Fourth step: the model
+
+The model (model/pixel_model.sv) takes its figures from three block runs at each corner
+(model/blocks/): the front end's gain and band to vsf by .ac, the differencing amplifier's reset
+level, leak and gain with the comparators as its load, and the comparators' trip levels by .dc.
+model/bench.tcl runs them, writes the parameter file, runs the model's threshold search in Icarus
+and Verilator and the pixel's own search on the same corner, and prints the difference (row 7).
+
+### Simulators
+
+Icarus 13 has no string getc, no string case items and no string arrays as task arguments, and
+takes "\r" as a plain r, so the parameter reader splits lines by byte codes into three strings. The
+first testbench moved the acknowledge and the light on the model's 1 us grid, and Icarus and
+Verilator ordered those events differently (a refractory gap of 64 us in one, 63 us in the other).
+The testbench now puts its edges halfway through the transistor benches' own ramps (5 ns after the
+grid, and the light 5 us into its 10 us ramp), and both give the same figures to the last digit.
+
+### Block runs against the drawn pixel
+
+- Plain leaf schematics (first attempt): OFF within 0.11 % of the pixel at tt, but 1.49 % apart at
+  ff_hot. The drawn pixel's reset level at ff_hot sits 23 mV under the schematic's; with the
+  extracted wiring capacitance on the blocks' nets (read from the extracted netlist, model/bench.tcl)
+  the block run gives the drawn level within 0.2 mV.
+- The first wiring file left nets that a block run lacks (pd and vpr in the differencing run)
+  floating on capacitors alone, and the operating point put the twin's output at 1.5 V. Such nets
+  now go to ground.
+- With wiring and an ideal source on vpre (second attempt) the errors were 0.75, 0.57 and 0.36 %
+  (tt, ss_cold, ff_hot). The differencing run is now fed by the front end itself (third attempt),
+  because the reset's kick on vsf returns through the photoreceptor's loop: 0.68, 0.64 and 0.28 %.
+- The differencing gain read from a 0.5 % light step toward OFF was noisy at low light (vsf moves
+  0.1 to 0.3 mV). A 3 % step toward ON gives the ON side's gain cleanly, and a 0.6 % step toward
+  OFF the OFF side's, which is 1 to 4 % lower at ff_hot; the model now takes a gain for each side
+  (fifth attempt): 0.71, 0.64 and 0.32 %.
+
+### The operating point of vsf
+
+What is left at tt and ss_cold is the pixel's, not the model's. In the drawn pixel vsf (a 15 pA
+follower, about 2.6 GOhm) carries the 20 C1 units, each with the kit's 55 mOhm series resistor,
+and ngspice's sparse solver with its default pivoting (pivrel 1e-3) puts vsf's operating point
+0.3 mV off the DC solution, then moves it 0.59 mV during the first 3 ms of every run. Every
+threshold trial starts from that point, so vdiff creeps 6 mV toward ON after the release and the
+OFF threshold reads high. Evidence, each at tt on the extracted pixel, held in reset:
+
+| run | vsf at 0 | vsf at 10 ms |
+|---|---|---|
+| the kit's cap_cmim, pivrel 1e-3 (the benches' setting) | 1.01690 V | 1.01631 V |
+| cap_cmim without its series resistor | 1.01661 V | 1.01661 V |
+| the kit's cap_cmim, pivrel 1 | 1.01666 V | 1.01665 V |
+| the kit's cap_cmim, KLU | 1.01638 V | 1.01639 V |
+| C1's 20 units merged into one instance | 1.01679 V | 1.01658 V |
+
+Tolerance (reltol 1e-3 to 1e-5), abstol, chgtol and gmin leave the drift as it is. With pivrel 1
+(fourth attempt, with I_off raised to 2.14 and 2.26 times I_diff at tt and ff_hot to keep OFF in
+row 1's window) the pixel's OFF at tt fell from 1.93 to 1.50 % at the signed-off biases, and the
+model agreed within 0.28, 0.39 and 0.18 %. But with pivrel 1 (and 0.9) the threshold bench stops
+on "timestep too small" at tt and ss_cold during a handshake, so the benches keep the default
+pivoting and the biases as signed off. Row 7 stays open at tt and ss_cold (signoff/pending), and
+the OFF threshold of the drawn pixel at tt carries this uncertainty of about 0.4 % (1.50 to 1.93 %).

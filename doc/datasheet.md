@@ -1,0 +1,163 @@
+# brume-pixel datasheet
+
+brume-pixel is a temporal-contrast (DVS) pixel for an event-based calcium-imaging sensor on IHP
+SG13G2. It reports a fall in log intensity of about 2 % as an OFF request and a rise of about 5 %
+as an ON request, from one 1.2 V supply. A subthreshold photoreceptor gives a voltage in ln I, an
+in-pixel preamplifier (nFET common source on two diode-connected pFETs, gain 2) and a 15 pA
+follower feed a switched-capacitor differencing amplifier (C1/C2 = 20), and two comparators copy
+the amplifier's input device at other currents, so that each trip lies a current ratio away from
+the reset level. The request, acknowledge and reset gates are transistors in the pixel. A leakage
+twin holds the amplifier's floating node against the thin-oxide leakage of this kit at 70 C.
+
+The cell is 44.74 x 45 um (1983 um2 drawn) and uses sg13_lv MOS devices and cap_cmim only.
+
+![layout](pixel_layout.png)
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| pd | inout | photodiode cathode; the photocurrent is drawn from this pin (100 fF diode assumed) |
+| vb_pr | bias | photoreceptor load gate, from a diode-connected master at 4 I_pr |
+| vcas | bias | photoreceptor cascode gate |
+| vs | bias | preamplifier source; sets the preamplifier's current and so the photocurrent window |
+| vb_sf | bias | follower current (15 pA), which sets the front end's single pole near 100 Hz |
+| vb_diff | bias | differencing-amplifier current (self-cascoded nFET master) |
+| vcasp | bias | gate of the amplifier's input cascodes |
+| vb_on, vb_off | bias | comparator currents, I_on = I_diff/6 and I_off = 1.88 I_diff (1.98 at ff_hot) |
+| vb_refr | bias | refractory current |
+| ack | in | acknowledge, active high; the pixel is held in reset while ack is high |
+| nreq_on, nreq_off | out | requests, open drain, active low; a column pull-up of about 100 nA is expected |
+
+An event is a four-phase handshake. The pixel pulls its request line low, the arbiter raises ack,
+the pixel resets its differencing amplifier and releases the request, and ack falls. The reset is
+held for the refractory time after ack falls.
+
+## Operating conditions
+
+| quantity | range |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | 0 to 70 C |
+| photocurrent | 20 to 200 pA specified; the window of one Vs is wider (below) |
+| power-on reset | ack held high for the time below after the supply is up |
+
+The bias currents and Vs are those of the array's bias generator at each corner. The pixel was
+characterised with these values (benches/operating_point.spice):
+
+| bias | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| I_pr (photoreceptor load, per pixel) | 40 nA | 30 nA | 500 nA |
+| I_cas (cascode master) | 2 nA | 0.5 nA | 60 nA |
+| I_sf (follower) | 15 pA | 15 pA | 15 pA |
+| I_diff (differencing amplifier) | 4 nA | 4 nA | 8 nA |
+| I_on / I_off | I_diff/6 and 1.88 I_diff | I_diff/6 and 1.88 I_diff | I_diff/6 and 1.98 I_diff |
+| I_refr | 0.5 nA | 0.5 nA | 1.25 nA |
+| Vs | 0.34 V | 0.51 V | 0.26 V |
+
+One Vs serves more than two decades of photocurrent. We ran row 2's four steps (-6 %, +10 %, +1 %
+and -1 %, 20 ms each) on the extracted layout at each corner with that corner's Vs, from 2 pA to
+2 nA (`make window`, 2026-12-20, runs/window.txt). Row 2 holds from 3 pA to at least 2 nA at tt,
+from 3 pA to 1.5 nA at ss_cold and from 7 pA to at least 2 nA at ff_hot (2 nA is the top of the
+sweep). At both ends the +10 % step is the one that fails. Four points have no figure because a
+transient stopped on "timestep too small" (tt at 2 and 50 pA, ss_cold at 5 and 50 pA); their
+neighbours hold. Outside the window the controller that is planned for the array must move Vs.
+
+After power-up, ack must be held high until the follower has recharged C1, or the first release
+fires. On the extracted layout the shortest hold with no request in the following 10 ms is 35 ms
+at tt, 30 ms at ss_cold and 35 ms at ff_hot, the worse of 20 pA and the corner's lowest working
+photocurrent (`make por`, 2026-12-20, runs/por.txt). A 5 ms hold still gives 7 requests at ff_hot.
+We recommend a power-on reset of 50 ms; the sign-off's start-up bench holds ack for 60 ms.
+
+## Characteristics
+
+Every figure below comes from the sign-off's own run and names its source. "extracted layout" is
+Magic's netlist of layout/pixel.tcl with its wiring capacitance, "schematic" the leaf schematics,
+and "model" the real-number model with parameters from block runs. The corners are tt (1.20 V,
+25 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C); a row moves supply and temperature
+where it says so. Rows that are not met are listed with their reasons under "Open items".
+
+<!-- characteristics: written by doc/datasheet.tcl -->
+<!-- end of characteristics -->
+
+## Curves
+
+Thresholds against photocurrent, from the model with its parameters from the block runs at each
+photocurrent (`make model-sweep`, runs/model_sweep.txt). The model's OFF threshold is flat within
+about 0.2 % from 10 pA to 1 nA and rises where the preamplifier leaves the range that Vs sets it
+to; below a few pA its gain collapses and no step under 10 % fires. Note that at 20 pA the model
+sits 0.3 to 0.7 % under the extracted pixel's own search (row 7 and "Open items").
+
+![threshold against photocurrent](threshold_iph.png)
+
+Frequency response from the photocurrent to vsf at 20 pA, schematic and extracted layout (`make
+freq`, 2026-12-20, runs/freq_response.txt). One dominant pole, the follower's 15 pA into C1, sets
+the band. The extracted layout's -3 dB frequency is 95.3 Hz at tt, 96.1 Hz at ss_cold and 85.5 Hz
+at ff_hot, against 97.9, 98.9 and 88.6 Hz on the schematic, so the drawn wiring costs about 3 %.
+The low-frequency gain is 59 to 67 mV of vsf per unit of ln I, about 0.6 mV per percent.
+
+![frequency response](freq_response.png)
+
+Mismatch of the OFF threshold, row 3's search over 30 fixed-seed samples at 1.08 V and 20 pA,
+schematic and extracted layout (`make mismatch`, 2026-12-20, runs/mismatch_off.txt). On the
+schematic sigma is 0.320 % at ss_cold (29 samples) and 0.527 % at ff_hot (30 samples). On the
+extracted layout 28 samples at ff_hot give 0.291 %, and the other two fire at the search's 0.9 %
+floor; at ss_cold 24 of the 30 runs stop on "timestep too small", so the 6 that remain are too few
+to judge. The sign-off voids every run in which a trial stopped.
+
+![OFF threshold over mismatch](mismatch_off.png)
+
+## Model
+
+model/pixel_model.sv is a real-number SystemVerilog model of one pixel for array simulations. It
+runs in Icarus Verilog (-g2012) and in Verilator (--binary --timing), with a time step of 1 us.
+
+| port | type | function |
+|---|---|---|
+| log_intensity | input real | ln of the photocurrent |
+| ack | input logic | acknowledge, as the pixel's |
+| nreq_on, nreq_off | output logic | requests, active low |
+
+The front end is one pole on ln I at the front end's band. The model stores the filtered level at
+the end of each reset and fires OFF when the filtered level falls theta_off below it, ON when it
+rises theta_on above it, with theta = trip distance / (front-end gain x differencing gain), each
+side with its own differencing gain. The stored level drifts at the leak rate over the mean gain,
+and the reset is held for the refractory time after ack falls. The parameter file (one
+`name = number` a line, # for comments) holds front_end_gain_v, front_end_band_hz, diff_gain_off,
+diff_gain_on, trip_off_v, trip_on_v, leak_v_per_s and refractory_s; a missing, unknown or garbled
+entry stops the simulation. The model bench gives:
+
+<!-- model figures: written by doc/datasheet.tcl -->
+<!-- end of model figures -->
+
+    iverilog -g2012 -o pixel.vvp model/pixel_model.sv model/pixel_model_tb.sv
+    vvp -n pixel.vvp +pixel_params=FILE +mode=search
+
+The parameters come from block runs at each corner (model/bench.tcl, the sign-off's model bench):
+the photoreceptor, preamplifier and follower by .ac for the gain and band to vsf, the differencing
+amplifier with its twin and the comparators as its load, fed by the front end, for the reset level,
+the leak, the refractory time and the gain on each side (a 3 % light step toward ON and a 0.6 %
+step toward OFF), and the comparators alone by .dc for the trip levels. The block runs use the
+leaf schematics with the extracted pixel's wiring capacitance on their nets. The model never sees the pixel's threshold; the bench runs the pixel's
+own threshold search only to print the difference (row 7).
+
+## Open items
+
+The list of open items (signoff/pending) holds every row that is not met, with its figure and
+reason. In short:
+
+- Row 3 (OFF sigma and the reset margin over mismatch) has no figure on the extracted layout,
+  because ngspice stops a trial in 26 of the 60 runs.
+- Row 7 (model against the extracted pixel) reads 0.71, 0.64 and 0.32 % against 0.3 %.
+  Much of it is the extracted pixel's own simulation. vsf is a 2.6 GOhm node that carries the 20
+  C1 units, each with the kit's 55 mOhm series resistor, and ngspice puts its operating point
+  0.3 mV off (design notes, "The operating point of vsf"). With stricter pivoting the pixel's
+  OFF threshold at tt reads 1.50 % instead of 1.93 %, and the OFF threshold at tt should be taken
+  as 1.5 to 1.9 %.
+- The reset settles in 6.6 to 9.2 us against 5 us.
+- The floating node drifts by 8.4 mV (tt, 70 C, 1.08 V) and 12.3 mV (ff_hot) in 100 ms against
+  8 mV, with a net current of +4.3 fA, and 3 of 30 mismatch samples fire in the 100 ms.
+- Full-band noise is 0.41 to 0.45 % against 0.32 %.
+- At crossed corners, ss at 70 C and 1.08 V fires nothing with the ss corner's Vs, and ff at 0 C
+  and 1.32 V has a preamplifier gain of 1.73 (runs/crossed.txt).
