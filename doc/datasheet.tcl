@@ -20,14 +20,19 @@ proc slurp {path} {
     return $text
 }
 
-# row names and their 'about' texts, from the configuration and its locked limits
-set names {}
+# rows in the table's order (the locked limits first): name and 'about' text
+set order {}
 foreach path {signoff/pixel.limits.toml signoff/pixel.toml} {
     set name ""
+    set spec 0
     foreach line [split [slurp $path] \n] {
-        if {[regexp {^\[\[} $line]} { set name "" }
+        if {[regexp {^\[\[(\w+)\]\]} $line -> table]} {
+            set name ""
+            set spec [expr {$table eq "spec"}]
+        }
+        if {!$spec} continue
         if {[regexp {^name = "([^"]+)"} $line -> value]} { set name $value }
-        if {$name ne "" && [regexp {^about = "([^"]+)"} $line -> about]} { dict set names $about $name }
+        if {$name ne "" && [regexp {^about = "([^"]+)"} $line -> about]} { lappend order $name $about }
         if {$name ne "" && [regexp {^figure = "([^".]+)\.} $line -> bench]} { dict set benches $name $bench }
     }
 }
@@ -62,8 +67,16 @@ foreach line [split [slurp [file join $folder spec table.md]] \n] {
     if {[llength $cells] != 8} continue
     lassign [lmap cell $cells {string trim $cell}] about limit worst unit where least greatest status
     if {$about eq "Row" || [string match ---* $about]} continue
-    set row [expr {[dict exists $names [string map {" (stretch)" ""} $about]]
-                   ? [dict get $names [string map {" (stretch)" ""} $about]] : ""}]
+    set row ""
+    set index 0
+    foreach {name text} $order {
+        if {$text eq $about || $text eq [string map {" (stretch)" ""} $about]} {
+            set row $name
+            set order [lreplace $order $index [expr {$index + 1}]]
+            break
+        }
+        incr index 2
+    }
     set cells [list $about $limit]
     foreach corner $corners {
         if {$row ne "" && [dict exists $values $row $corner]} {

@@ -1,7 +1,5 @@
-# model bench: block runs at one corner, the model's thresholds in Icarus and Verilator, and the
-# pixel's OFF threshold on the same stimulus. Run by the sign-off from the project's root, with
-# SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_CORNER set.
-# usage: tclsh model/bench.tcl ?sweep?  (sweep: the blocks and the model in Icarus alone)
+# The sign-off's model bench at one corner; sweep runs the blocks and the model in Icarus alone.
+# usage: tclsh model/bench.tcl ?sweep?
 
 proc fail {message} {
     puts stderr "Error: $message"

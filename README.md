@@ -35,6 +35,11 @@ array holds C1 (20 units), C2, the twin's C2t and Cx (3 units each) and a ring o
 in the centre and C2t and Cx mirror images about it, over a metal4 shield on vss. The floating
 nodes sit on bottom plates only. make layout-png (layout/plot.py) draws doc/pixel_layout.png.
 
+For the imager's array simulations there is a real-number SystemVerilog model,
+model/pixel_model.sv (Icarus Verilog and Verilator), whose figures come from block runs at each
+corner. The datasheet, doc/datasheet.md, gives the pins, the operating conditions, every figure
+with its source and run, the curves and the model.
+
 ![layout](doc/pixel_layout.png)
 
 | pin | direction | what it is |
@@ -53,27 +58,30 @@ nodes sit on bottom plates only. make layout-png (layout/plot.py) draws doc/pixe
 ## Results
 
 The table below is spec/table.md of the run `signoff run signoff/pixel.toml` of 2026-12-20
-(started 05:20, 19 min 42 s on 8 cores, 111 min of CPU), copied here unchanged. Every figure
+(started 14:48, 24 min 30 s on 8 cores shared with other runs), copied here unchanged. Every figure
 comes from the extracted layout: Magic's netlist of layout/pixel.tcl with its wiring capacitance,
 less the shorted MIM dummies (make extracted), at the worst of the three corners (tt; ss_cold: ss,
 1.08 V, 0 C; ff_hot: ff, 1.32 V, 70 C) unless the row names fewer. The two preamplifier rows say
 "on the schematic" because their bench measures the slope factors on side copies of the preamp
-leaf; their gain is the extracted pixel's. That run ended SIGNOFF FAIL on its faults (see below);
-every row it missed is on signoff/pending, which gives each with its figure and reason. With
-the list brought up to date, `.ci/run` on a clean clone (26 min 57 s on 8 cores) ended SIGNOFF OPEN
-with the same table.
-`signoff run signoff/pixel_drawn.toml` (DRC, LVS, extraction, the main function on the drawn pixel
-at every corner and the layout fault) ended SIGNOFF PASS in 11 s.
+leaf; their gain is the extracted pixel's. The model rows come from the real-number model, whose
+parameters come from block runs on the leaf schematics with the extracted wiring (doc/datasheet.md,
+"Model"). Every row the run missed is on signoff/pending, which gives each with its figure and
+reason. `signoff run signoff/pixel_drawn.toml` (DRC, LVS, extraction, the main function on the
+drawn pixel at every corner and the layout fault) ends SIGNOFF PASS in about 11 s.
 
 On the drawn pixel the rows 1, 2 and 4 are met at every corner they name (OFF 1.93 %, ON 4.92 %;
 every step and the ramp; no event in the 100 ms at 70 C), and so are rows 5 and 6. Row 3 has no
-figure: 26 of its 60 mismatch runs stop on ngspice's "timestep too small". Open beyond that are
-the reset settling (6.6 to 9.2 us against 5 us), the floating node's drift at tt, 70 C (8.4 mV)
-and at ff_hot (12.3 mV) against 8 mV, its net current (+4.3 fA against +0.9 fA), the full-band
-noise (0.41 to 0.45 % against 0.32 %), and both circuit faults, which the sign-off does not count
-as caught: the C2 fault halves the gain and puts the ON threshold past the search's 10 %, so the
-threshold bench reports no figure, and the faulted pixel of the logic fault has no operating point
-in ngspice. Row 7 and the model are the next step.
+figure: 26 of its 60 mismatch runs give none. Row 7 reads 0.71 % at tt, 0.64 % at ss_cold and
+0.32 % at ff_hot against 0.3 %; most of it is an error of ngspice's in the extracted pixel's
+operating point of vsf, which also puts the OFF threshold at tt between 1.50 and 1.93 %
+(doc/design-notes.md, "The operating point of vsf"). Open beyond that are the reset settling (6.6
+to 9.2 us against 5 us), the floating node's drift at tt, 70 C (8.4 mV) and at ff_hot (12.3 mV)
+against 8 mV, its net current (+4.3 fA against +0.9 fA), and the full-band noise (0.41 to 0.45 %
+against 0.32 %). Of the faults in signoff/pixel.toml the sign-off catches the OFF source drawn
+twice as wide, in the pixel (OFF at 4.70 %) and in the model (4.10 %), and the model's slip
+(each side compared against the other's threshold), which the model tests catch. It does not
+catch the C2 fault, which puts the ON threshold past the search's 10 %, so the threshold bench
+reports no figure, nor the logic fault, whose faulted pixel has no operating point in ngspice.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -93,7 +101,7 @@ in ngspice. Row 7 and the model are the next step.
 | photoreceptor step at 200 pA: overshoot (stability of the photoreceptor loop) | at most 10 | 6.1597 | % | ss_cold iph=2e-10 | 4.2476e-05 | 6.1597 | met |
 | preamplifier nFET drain-source voltage, least of 20 pA and 200 pA | at least 100 | 153.88 | mV | ss_cold iph=2e-10 | 153.88 | 290.1 | met |
 | static supply power at 20 pA | at most 170 | 112.89 | nW | tt iph=2e-11 | 112.89 | 112.89 | met |
-| model OFF threshold minus transistor OFF threshold, magnitude, at 20 pA | at most 0.3 |  | % |  |  |  | not measured |
+| model OFF threshold minus transistor OFF threshold, magnitude, at 20 pA | at most 0.3 | 0.711 | % | tt iph=2e-11 | 0.3199 | 0.711 | missed on the schematic |
 | -6% step at 20 pA: complete four-phase handshakes | at least 1 | 4 | events | tt iph=2e-11 | 4 | 4 | met |
 | differencing amplifier, closed-loop step: overshoot | at most 10 | 0.0049179 | % | ff_hot | 0.003531 | 0.0049179 | met |
 | requests in the 10 ms after the power-on reset, at 20 pA | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
@@ -112,6 +120,7 @@ in ngspice. Row 7 and the model are the next step.
 | preamplifier small-signal gain vpre/vpr at 20 pA | at least 1.8, at most 2.4 | 1.8879 |  | ff_hot | 1.8879 | 2.0805 | met on the schematic |
 | simulated preamplifier gain against kn (1/kp1 + 1/kp2) from the same devices | at most 10 | 0.50743 | % | tt | 0.15233 | 0.50743 | met on the schematic |
 | vpr above the 8 UT that the photoreceptor's amplifier and cascode need, at 20 and 200 pA | at least 8 | 10.243 | UT | ff_hot iph=2e-11 vdd=1.08 | 10.243 | 13.644 | met |
+| model OFF threshold from the block runs (trip distance over front-end and differencing gain) at 20 pA | at most 3 | 1.1896 | % | tt iph=2e-11 | 1.1896 | 1.1896 | met on the schematic |
 
 ## Tools
 
@@ -119,8 +128,10 @@ The project needs `signoff`, the sign-off command installed on this machine; it 
 row of the specification, and the project writes none of its checks. Its last line is the
 verdict, and only SIGNOFF PASS means signed off. SIGNOFF OPEN means that everything that failed
 is on the list of open items, signoff/pending, which CI prints. The other tools are xschem
-(netlists from the schematics), Magic (the layout), ngspice 45 with the kit's models, tclsh and GNU
-make; the sign-off runs KLayout's DRC deck, Magic's extraction and netgen itself.
+(netlists from the schematics), Magic (the layout), ngspice 45 with the kit's models, Icarus
+Verilog and Verilator (the model), tclsh and GNU make; the sign-off runs KLayout's DRC deck,
+Magic's extraction and netgen itself. The datasheet's plots need Python 3 with matplotlib
+(`python3 -m pip install matplotlib`); CI does not draw them.
 
 ## Use
 
@@ -128,16 +139,20 @@ Set-up and the main job, the pixel answering a -6 % step at tt with its event tr
 
     make demo
 
-The tests (netlists, structure, and the project's own measurement code: the event counter and the
-threshold search, each on synthetic inputs with known answers):
+The tests (netlists, structure, the project's own measurement code: the event counter and the
+threshold search, each on synthetic inputs with known answers, and the model in Icarus and
+Verilator on parameter files with known answers):
 
     make test
 
 Other targets: `make netlists`, `make layout` (build/layout/pixel.gds), `make extracted` (the
 extracted pixel that the benches simulate), `make sim BENCH=threshold CORNER=ss_cold` (one bench at
 one corner), `make crossed` (each block's shortest bench at the crossed corners, outside CI, into
-runs/crossed.txt), `make layout-png` and `make signoff` (the whole sign-off of the pixel). CI runs
-`.ci/run`.
+runs/crossed.txt), `make model-sweep` (the model's threshold against photocurrent, into
+runs/model_sweep.txt), `make freq`, `make mismatch`, `make window` and `make por` (the datasheet's
+sweeps on the pixel, into runs/), `make plots` (the datasheet's pictures), `make layout-png`,
+`make signoff` (the whole sign-off of the pixel) and `make datasheet` (the datasheet's table from
+the last sign-off run). CI runs `.ci/run`.
 
 ## Layout of the repository
 
@@ -147,6 +162,7 @@ runs/crossed.txt), `make layout-png` and `make signoff` (the whole sign-off of t
 | layout/ | the Magic script of the drawn pixel, the netlist filter for the benches and the picture script |
 | benches/ | one ngspice deck per bench, the shared fixture and the operating point of each corner |
 | signoff/ | the configurations (the pixel's rows, and the drawn pixel alone), the locked limits and the list of open items |
-| runs/ | recorded runs outside CI: the crossed corners |
+| model/ | the real-number model, its testbench, its block runs and the model bench |
+| runs/ | recorded runs outside CI: crossed corners, the model's threshold sweep, the datasheet's sweeps |
 | tests/ | the test runner, its cases and the planted faults |
-| doc/ | design review, design notes, the review table and the preamplifier derivation |
+| doc/ | datasheet, design review, design notes, the review table and the preamplifier derivation |
