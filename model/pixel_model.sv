@@ -43,14 +43,24 @@ module pixel_model #(
     real released_at_ns;
     logic in_reset;
 
+    // a decimal number: sign, digits with at most one point, then an optional exponent
     function automatic bit is_number(input string text);
         bit digits;
+        bit point;
+        bit exponent;
         byte c;
         digits = 0;
+        point = 0;
+        exponent = 0;
         for (int i = 0; i < text.len(); i++) begin
             c = text[i];
             if (c >= "0" && c <= "9") digits = 1;
-            else if (!(c == "." || c == "e" || c == "E" || c == "+" || c == "-")) return 0;
+            else if (c == "." && !point && !exponent) point = 1;
+            else if ((c == "e" || c == "E") && digits && !exponent) begin
+                exponent = 1;
+                digits = 0;
+            end else if ((c == "+" || c == "-") && (i == 0 || text[i - 1] == "e" || text[i - 1] == "E")) ;
+            else return 0;
         end
         return digits;
     endfunction

@@ -64,7 +64,7 @@ less the shorted MIM dummies (make extracted), at the worst of the three corners
 1.08 V, 0 C; ff_hot: ff, 1.32 V, 70 C) unless the row names fewer. The two preamplifier rows say
 "on the schematic" because their bench measures the slope factors on side copies of the preamp
 leaf; their gain is the extracted pixel's. The model rows come from the real-number model, whose
-parameters come from block runs on the leaf schematics with the extracted wiring (doc/datasheet.md,
+parameters come from block runs on the leaf schematics with the extracted wiring (datasheet,
 "Model"). Every row the run missed is on signoff/pending, which gives each with its figure and
 reason. `signoff run signoff/pixel_drawn.toml` (DRC, LVS, extraction, the main function on the
 drawn pixel at every corner and the layout fault) ends SIGNOFF PASS in about 11 s.
@@ -74,7 +74,7 @@ every step and the ramp; no event in the 100 ms at 70 C), and so are rows 5 and 
 figure: 26 of its 60 mismatch runs give none. Row 7 reads 0.71 % at tt, 0.64 % at ss_cold and
 0.32 % at ff_hot against 0.3 %; most of it is an error of ngspice's in the extracted pixel's
 operating point of vsf, which also puts the OFF threshold at tt between 1.50 and 1.93 %
-(doc/design-notes.md, "The operating point of vsf"). Open beyond that are the reset settling (6.6
+(design notes, "The operating point of vsf"). Open beyond that are the reset settling (6.6
 to 9.2 us against 5 us), the floating node's drift at tt, 70 C (8.4 mV) and at ff_hot (12.3 mV)
 against 8 mV, its net current (+4.3 fA against +0.9 fA), and the full-band noise (0.41 to 0.45 %
 against 0.32 %). Of the faults in signoff/pixel.toml the sign-off catches the OFF source drawn

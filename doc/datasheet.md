@@ -205,7 +205,8 @@ The list of open items (signoff/pending) holds every row that is not met, with i
 reason. In short:
 
 - Row 3 (OFF sigma and the reset margin over mismatch) has no figure on the extracted layout,
-  because ngspice stops a trial in 26 of the 60 runs.
+  because 26 of the 60 runs give none: in 24 ngspice stops a trial, and 2 fire at the search's
+  0.9 % floor.
 - Row 7 (model against the extracted pixel) reads 0.71, 0.64 and 0.32 % against 0.3 %.
   Much of it is the extracted pixel's own simulation. vsf is a 2.6 GOhm node that carries the 20
   C1 units, each with the kit's 55 mOhm series resistor, and ngspice puts its operating point
