@@ -6,6 +6,7 @@ set corners {ss_cold_hi ss_hot ff_hot_lo ff_cold ss_cold_bcs ff_hot_wcs sf fs}
 set benches {headroom preamp bandwidth overshoot diffamp reset_settle function}
 set jobs 4
 set out build/crossed
+source [file join [file dirname [info script]] common.tcl]
 
 file mkdir $out
 set queue {}
@@ -14,20 +15,16 @@ foreach corner $corners {
 }
 
 # a few signoff sim runs at a time, each with one ngspice thread
-set running {}
 set results {}
 proc start {corner bench} {
-    global out running
-    set log [file join $out $corner.$bench.log]
+    global out
     set cmd [list signoff sim runs/crossed.toml $bench --corner $corner --samples 0 \
                  --out [file join $out $corner.$bench] -j 1]
-    set chan [open "| $cmd 2>@1" r]
-    fconfigure $chan -blocking 1
-    dict set running $chan [list $corner $bench $log]
+    return [open "| $cmd 2>@1" r]
 }
-proc finish {chan} {
-    global running results
-    lassign [dict get $running $chan] corner bench log
+proc finish {chan corner bench} {
+    global out results
+    set log [file join $out $corner.$bench.log]
     set text [read $chan]
     set status ok
     if {[catch {close $chan}]} { set status "exit not 0" }
@@ -40,17 +37,9 @@ proc finish {chan} {
     }
     if {![llength $rows]} { lappend rows "no row line ($status), see $log" }
     dict set results "$corner $bench" $rows
-    dict unset running $chan
 }
 
-while {[llength $queue] || [dict size $running]} {
-    while {[llength $queue] && [dict size $running] < $jobs} {
-        start {*}[lindex $queue 0]
-        set queue [lrange $queue 1 end]
-    }
-    # the oldest run first: every run ends, so waiting on it in turn is enough
-    finish [lindex [dict keys $running] 0]
-}
+run_queue $queue $jobs start finish
 
 set fh [open runs/crossed.txt w]
 puts $fh "# Crossed corners, from `make crossed` (runs/crossed.tcl), [clock format [clock seconds] -format %Y-%m-%d]."

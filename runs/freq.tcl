@@ -9,12 +9,7 @@ set out build/freq
 set corners {tt ss_cold ff_hot}
 set netlists {extracted schematic}
 
-proc slurp {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # one signoff sim a netlist, the three corners -j at a time
 set rows {}

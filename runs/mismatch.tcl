@@ -11,15 +11,7 @@ set samples 30
 set conditions {iph 2e-11 vdd 1.08}
 set cases {{ss_cold extracted} {ff_hot extracted} {ss_cold schematic} {ff_hot schematic}}
 
-# ngspice lines that void a run
-set error_re {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|[Tt]imestep too small|no such command}
-
-proc slurp {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
+source [file join [file dirname [info script]] common.tcl]
 
 proc folder {corner netlist} {
     global out

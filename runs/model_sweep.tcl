@@ -8,6 +8,7 @@ set names {front_end_gain_mv front_end_band_hz diff_gain_off diff_gain_on trip_o
            theta_off_pct off_model_pct on_model_pct}
 set jobs 3
 set out build/model_sweep
+source [file join [file dirname [info script]] common.tcl]
 
 file mkdir $out
 set queue {}
@@ -15,19 +16,16 @@ foreach corner $corners {
     foreach iph $currents { lappend queue [list $corner $iph] }
 }
 
-set running {}
 set results {}
 proc start {corner iph} {
-    global out running
-    set name ${corner}_$iph
+    global out
     set cmd [list signoff sim runs/model_sweep.toml model_blocks --corner $corner --samples 0 \
-                 --at iph=$iph --out [file join $out $name] -j 1]
-    set chan [open "| $cmd 2>@1" r]
-    dict set running $chan [list $corner $iph [file join $out $name.log]]
+                 --at iph=$iph --out [file join $out ${corner}_$iph] -j 1]
+    return [open "| $cmd 2>@1" r]
 }
-proc finish {chan} {
-    global running results names
-    lassign [dict get $running $chan] corner iph log
+proc finish {chan corner iph} {
+    global out results names
+    set log [file join $out ${corner}_$iph.log]
     set text [read $chan]
     set status ok
     if {[catch {close $chan}]} { set status "exit not 0" }
@@ -50,16 +48,9 @@ proc finish {chan} {
         set note "the model fired no OFF event up to 10 %"
     }
     dict set results "$corner $iph" [list $values $note]
-    dict unset running $chan
 }
 
-while {[llength $queue] || [dict size $running]} {
-    while {[llength $queue] && [dict size $running] < $jobs} {
-        start {*}[lindex $queue 0]
-        set queue [lrange $queue 1 end]
-    }
-    finish [lindex [dict keys $running] 0]
-}
+run_queue $queue $jobs start finish
 
 set fh [open runs/model_sweep.txt w]
 puts $fh "# Threshold against photocurrent from the model, `make model-sweep` (runs/model_sweep.tcl),"

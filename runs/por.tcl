@@ -10,14 +10,7 @@ set table_only [expr {"table" in $argv}]
 set out build/por
 set corners {tt ss_cold ff_hot}
 set holds_ms {0.2 0.5 1 2 5 10 20 25 30 35 40 50 60 100}
-set error_re {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|[Tt]imestep too small|no such command}
-
-proc slurp {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # each corner's low end, from the window sweep
 if {![file exists runs/window.txt]} {

@@ -10,14 +10,7 @@ set out build/window
 set corners {tt ss_cold ff_hot}
 set currents {2e-12 3e-12 5e-12 7e-12 1e-11 2e-11 3e-11 5e-11 7e-11 1e-10 2e-10 5e-10 1e-09 1.5e-09 2e-09}
 set counts {down6_off down6_on up10_on up10_off up1_events down1_events}
-set error_re {^\s*((Error|ERROR|Fatal|FATAL)\M(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|[Tt]imestep too small|no such command}
-
-proc slurp {path} {
-    set fh [open $path r]
-    set text [read $fh]
-    close $fh
-    return $text
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # every corner and current in one signoff sim
 set started [clock seconds]

@@ -162,7 +162,7 @@ the last sign-off run). CI runs `.ci/run`.
 |---|---|
 | cells/ | the five leaves (xschem schematics and symbols) and pixel.spice above them |
 | layout/ | the Magic script of the drawn pixel, the netlist filter for the benches and the picture script |
-| benches/ | one ngspice deck per bench, the shared fixture and the operating point of each corner |
+| benches/ | one ngspice deck per bench, the shared fixture (photodiode, acknowledge) and the array around the pixel (supplies, bias generator, request lines) that the model's block runs share, and the operating point of each corner |
 | signoff/ | the configurations (the pixel's rows, and the drawn pixel alone), the locked limits and the list of open items |
 | model/ | the real-number model, its testbench, its block runs and the model bench |
 | runs/ | recorded runs outside CI: crossed corners, the model's threshold sweep, the datasheet's sweeps |

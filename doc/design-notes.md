@@ -367,6 +367,9 @@ The model (model/pixel_model.sv) takes its figures from three block runs at each
 level, leak and gain with the comparators as its load, and the comparators' trip levels by .dc.
 model/bench.tcl runs them, writes the parameter file, runs the model's threshold search in Icarus
 and Verilator and the pixel's own search on the same corner, and prints the difference (row 7).
+The figures below come from `signoff sim signoff/pixel.toml model --corner C --samples 0` runs of
+2026-12-20 on the extracted pixel, and the vsf table from decks run by hand at tt in such a run's
+folder; none of them is the sign-off's own run.
 
 ### Simulators
 
