@@ -68,8 +68,9 @@ parameters come from block runs on the leaf schematics with the extracted wiring
 "Model"). Every row the run missed is on signoff/pending, which gives each with its figure and
 reason. `signoff run signoff/pixel_drawn.toml` (DRC, LVS, extraction, the main function on the
 drawn pixel at every corner and the layout fault) ends SIGNOFF PASS in about 11 s. `.ci/run` on a
-clean clone of this state took 30 min 47 s on 8 cores and ended with both verdicts and the same
-table; that is over the 30 min aimed at, and listed as ci_time.
+clean clone took 28 min 1 s on 8 cores (30 min 47 s in the run before) and ended with both
+verdicts and the same table; that is too close to the 30 min aimed at to count as met, and is
+listed as ci_time.
 
 On the drawn pixel the rows 1, 2 and 4 are met at every corner they name (OFF 1.93 %, ON 4.92 %;
 every step and the ramp; no event in the 100 ms at 70 C), and so are rows 5 and 6. Row 3 has no
