@@ -6,9 +6,9 @@ bandwidth: photocurrent to the differencing amplifier's input, .ac in reset
 vlight light 0 dc 1 ac 1
 
 .control
-save v(xdut.vsf)
+save v(xdut.vsf) v(vss)
 ac dec 20 0.1 1e5
-let mag = abs(v(xdut.vsf))
+let mag = abs(v(xdut.vsf) - v(vss))
 let h0 = mag[0]
 let rel = mag/h0
 meas ac f3db_hz when rel=0.7071068 fall=1

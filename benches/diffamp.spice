@@ -6,61 +6,56 @@
 .param iph = 2e-11
 vlight light 0 dc 1
 
-* The step reaches vsf through 1 Mohm and 100 pF, a source whose 1 us edge is far quicker than
-* the amplifier's loop, which the pixel's own follower is not. The source is joined at 1.5 ms,
-* after the reset has been released and has settled: the switch's injection depends on what vsf
-* is tied to, and with vsf held through 100 pF it is not the pixel's. The 100 pF blocks DC and
-* slows the follower's recovery to about a second. vsf falls 1 mV at 2.2 ms, so vdiff rises
-* about 20 mV, toward ON and short of it.
-vstep vstep 0 pwl(0 0 2.2m 0 2.20001m -1m)
-bjoin vstep vcouple i = v(vstep, vcouple)*(time > 1.5m ? 1u : 1f)
-ccouple vcouple xdut.vsf 100p
-
-* 0.5 fC into the twin's floating node at 3.2 ms through a 1 fF bench capacitor
-vkick kick 0 pwl(0 0 3.2m 0 3.20001m 0.5)
-ckick kick xdut.xda_vflt 1f
+* Each loop is stepped by charge into its own floating node through a 1 fF bench capacitor, with
+* vsf on the pixel's follower and the extracted wiring in place, so each loop sees its own
+* feedback factor. -0.5 fC into vfl at 4 ms moves vdiff up by about 20 mV, toward ON and short
+* of it; 0.5 fC into vflt at 5 ms moves vtw down.
+vkick kick vss pwl(0 0 4m 0 4.00001m -0.5)
+ckick kick xdut.xda_vfl 1f
+vkickt kickt vss pwl(0 0 5m 0 5.00001m 0.5)
+ckickt kickt xdut.xda_vflt 1f
 
 .control
-save v(vdd) v(nreq_on) v(nreq_off) v(xdut.vdiff) v(xdut.xda_vtw)
-tran 0.2u 4.2m 0 1u
-let half = v(vdd)/2
-let req = (v(nreq_on) lt half) or (v(nreq_off) lt half)
+save v(vdd_v) v(nreq_on_v) v(nreq_off_v) v(xdut.vdiff) v(xdut.xda_vtw) v(vss)
+tran 0.2u 6m 0 1u
+let half = v(vdd_v)/2
+let req = (v(nreq_on_v) lt half) or (v(nreq_off_v) lt half)
 let requests = vecmax(req*(time ge 1.05m))
 set requests = "$&requests"
+let vd = v(xdut.vdiff) - v(vss)
+let vt = v(xdut.xda_vtw) - v(vss)
 * uniform grid, so masked means are time averages
-linearize v(xdut.vdiff) v(xdut.xda_vtw)
+linearize vd vt
 
-* signal: vdiff steps up at 2.2 ms; the final value is a line through two late windows,
-* because the leak still drifts vdiff
-let vd = v(xdut.vdiff)
-let pre = (time ge 2.15m) and (time lt 2.2m)
+* signal: vdiff steps up at 4 ms; the final value is a line through two late windows,
+* because the leak and vsf's slow recovery from the release still move vdiff
+let pre = (time ge 3.95m) and (time lt 4m)
 let v0 = mean(vd*pre)/mean(pre)
-let late1 = (time ge 2.8m) and (time lt 2.95m)
-let late2 = (time ge 3.05m) and (time lt 3.2m)
+let late1 = (time ge 4.6m) and (time lt 4.75m)
+let late2 = (time ge 4.85m) and (time lt 5m)
 let m1 = mean(vd*late1)/mean(late1)
 let t1 = mean(time*late1)/mean(late1)
 let m2 = mean(vd*late2)/mean(late2)
 let t2 = mean(time*late2)/mean(late2)
 let slope = (m2 - m1)/(t2 - t1)
 let vline = m1 + slope*(time - t1)
-let during = (time ge 2.2m) and (time lt 3.2m)
-let dstep = m1 + slope*(2.2m - t1) - v0
+let during = (time ge 4m) and (time lt 5m)
+let dstep = m1 + slope*(4m - t1) - v0
 let overshoot_pct = 100*vecmax((vd - vline)*during)/dstep
 
-* twin: vtw steps down at 3.2 ms
-let vt = v(xdut.xda_vtw)
-let pre = (time ge 3.15m) and (time lt 3.2m)
+* twin: vtw steps down at 5 ms
+let pre = (time ge 4.95m) and (time lt 5m)
 let v0 = mean(vt*pre)/mean(pre)
-let late1 = (time ge 3.8m) and (time lt 3.95m)
-let late2 = (time ge 4.05m) and (time le 4.2m)
+let late1 = (time ge 5.6m) and (time lt 5.75m)
+let late2 = (time ge 5.85m) and (time le 6m)
 let m1 = mean(vt*late1)/mean(late1)
 let t1 = mean(time*late1)/mean(late1)
 let m2 = mean(vt*late2)/mean(late2)
 let t2 = mean(time*late2)/mean(late2)
 let slope = (m2 - m1)/(t2 - t1)
 let vline = m1 + slope*(time - t1)
-let during = time ge 3.2m
-let tstep = v0 - (m1 + slope*(3.2m - t1))
+let during = time ge 5m
+let tstep = v0 - (m1 + slope*(5m - t1))
 let twin_overshoot_pct = 100*vecmax((vline - vt)*during)/tstep
 
 * a request resets both halves, and a step that goes the wrong way is no step response

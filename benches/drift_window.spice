@@ -1,6 +1,6 @@
 * Drift of vdiff and the twin's range over 100 ms of constant light, for a .control block.
 * The deck defines c2 (one unit of C2) and ut (the thermal voltage as a node).
-save v(vdd) v(ack) v(nreq_on) v(nreq_off) v(ut) v(xdut.vdiff) v(xdut.xda_vtw) v(xdut.xda_dpt) v(xdut.xda_cst)
+save v(vdd_v) v(ack_v) v(nreq_on_v) v(nreq_off_v) v(ut) v(xdut.vdiff) v(xdut.xda_vtw) v(xdut.xda_dpt) v(xdut.xda_cst) v(vss)
 tran 1u 101m 0 20u
 let win_from = 1m
 let win_to = 101m
@@ -8,12 +8,14 @@ let win_to = 101m
 let events = on_events + off_events
 set requests = "$&events"
 * a request that never ends keeps ack, and so the reset, asserted to the end
-let held = vecmin((v(ack) gt v(vdd)/2)*(time ge 1.05m) + (time lt 1.05m))
+let held = vecmin((v(ack_v) gt v(vdd_v)/2)*(time ge 1.05m) + (time lt 1.05m))
 set held = "$&held"
 
-linearize v(xdut.vdiff) v(xdut.xda_vtw) v(xdut.xda_dpt) v(xdut.xda_cst) v(ut)
-let vd = v(xdut.vdiff)
-let vtw = v(xdut.xda_vtw)
+linearize v(xdut.vdiff) v(xdut.xda_vtw) v(xdut.xda_dpt) v(xdut.xda_cst) v(ut) v(vss)
+let vd = v(xdut.vdiff) - v(vss)
+let vtw = v(xdut.xda_vtw) - v(vss)
+let dpt = v(xdut.xda_dpt) - v(vss)
+let cst = v(xdut.xda_cst) - v(vss)
 
 * settled level: the switch has opened and the twin's injection has come back through Cx
 let early = (time ge 1.05m) and (time lt 1.1m)
@@ -24,8 +26,8 @@ let after = time ge 1.05m
 let drift_mv = 1e3*vecmax(abs(vd - v_settled)*after)
 
 * the twin's range: its pFET cascode and its nFET self-cascode each keep 4 UT across them
-let to_top = v(xdut.xda_dpt) - 4*v(ut) - vtw
-let to_bottom = vtw - v(xdut.xda_cst) - 4*v(ut)
+let to_top = dpt - 4*v(ut) - vtw
+let to_bottom = vtw - cst - 4*v(ut)
 let edge = to_top*(to_top lt to_bottom) + to_bottom*(to_top ge to_bottom)
 let twin_margin_mv = 1e3*vecmin(edge*after + 10*(1 - after))
 

@@ -1,17 +1,22 @@
-* Bench around one pixel: photodiode and acknowledge
+* Bench around one pixel: photodiode, acknowledge and the simulator's ground
 .include array.spice
 
 .param t_hold = 1m
 
+* The stimulus comes 6 ms after the release. At ff_hot the release kicks vsf by about 0.3 mV, and
+* the 15 pA follower takes that long to bring vsf within 10 uV per millisecond of its level.
+.param t_step = 7m
+.csparam step_at = {t_step}
+
 * photodiode: light is the bench's relative intensity, 1 = iph
-bphoto pd 0 i = {iph}*v(light)
-bdark pd 0 i = 1f*pwr(2, (temper - 25)/8)
-cpd pd 0 100f
+bphoto pd vss i = {iph}*v(light)
+bdark pd vss i = 1f*pwr(2, (temper - 25)/8)
+cpd pd vss 100f
 
 * acknowledge: high 2 us after either request falls, low 2 us after both are released,
 * and held high from t = 0 to t_hold so that every window starts from a reset
 vhold hold 0 pwl(0 {vdd} {t_hold} {vdd} {t_hold + 10n} 0)
-aseen [nreq_on nreq_off hold] [d_on d_off d_hold] seen
+aseen [nreq_on_v nreq_off_v hold] [d_on d_off d_hold] seen
 .model seen adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 aidle [d_on d_off] d_idle idle
 .model idle d_and(rise_delay=1n fall_delay=1n)
@@ -19,8 +24,22 @@ await d_idle d_busy await
 .model await d_inverter(rise_delay=2u fall_delay=2u)
 agrant [d_busy d_hold] d_ack grant
 .model grant d_or(rise_delay=1n fall_delay=1n)
-adrive [d_ack] [ack_src] drive
+adrive [d_ack] [ack_drive] drive
 .model drive dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
+back ack_src vss v = v(ack_drive)
 rack ack_src ack 1k
 
-xdut vdd 0 pd vb_pr vcas vs vb_sf vb_diff vcasp vb_on vb_off vb_refr ack nreq_on nreq_off pixel
+xdut vdd vss pd vb_pr vcas vs vb_sf vb_diff vcasp vb_on vb_off vb_refr ack nreq_on nreq_off pixel
+
+* Ground at vsf. ngspice solves absolute node voltages, and vsf, the follower's 2.6 GOhm node,
+* carries the 20 C1 units, each with the kit's 55 mOhm in series: with vsf 1 V above ground the
+* rounding of those 18 S terms is a few tenths of a pA, as large as the follower's own currents.
+* eref holds vsf at the simulator's 0 V by moving vss, without loading vsf, so every bench reads
+* its nets against vss.
+eref vss 0 vss xdut.vsf 1
+
+* the nets that the benches watch, against vss
+bvdd_v vdd_v 0 v = v(vdd, vss)
+back_v ack_v 0 v = v(ack, vss)
+bon_v nreq_on_v 0 v = v(nreq_on, vss)
+boff_v nreq_off_v 0 v = v(nreq_off, vss)

@@ -36,11 +36,11 @@ xswtlow ptwlow pdd swlow_flt pdd sg13_lv_pmos w=0.15u l=4u as=0.051p ps=0.98u ad
 .control
 * the pixel in reset (ack is high at t = 0): the closed switches give the reset levels
 op
-let v_dd = v(vdd)
-let v_fl = v(xdut.xda.vfl)
-let v_flt = v(xdut.xda.vflt)
-let v_dp = v(xdut.xda.dp)
-let v_dpt = v(xdut.xda.dpt)
+let v_dd = v(vdd) - v(vss)
+let v_fl = v(xdut.xda.vfl) - v(vss)
+let v_flt = v(xdut.xda.vflt) - v(vss)
+let v_dp = v(xdut.xda.dp) - v(vss)
+let v_dpt = v(xdut.xda.dpt) - v(vss)
 alter vpdd dc = v_dd
 alter vpfl dc = v_fl
 alter vpdiff dc = v_fl

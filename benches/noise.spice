@@ -8,25 +8,25 @@ noise: front-end noise at vsf in contrast rms, 1 to 100 Hz and 1 Hz to 100 kHz
 .include noise_scale.spice
 
 * row figures: output noise at vsf, 1 to 100 Hz, then 1 Hz to 100 kHz
-noise v(xdut.vsf) vlight dec 20 1 100
+noise v(xdut.vsf, vss) vlight dec 20 1 100
 let v_rms = onoise_total
 set v_rms = "$&v_rms"
-noise v(xdut.vsf) vlight dec 20 1 100k
+noise v(xdut.vsf, vss) vlight dec 20 1 100k
 let v_rms_wide = onoise_total
 set v_rms_wide = "$&v_rms_wide"
 
 * masters again, from a pass with the bias lines held at their levels
 setplot op1
-let held_pr = v(vb_pr)
-let held_cas = v(vcas)
-let held_sf = v(vb_sf)
+let held_pr = v(vb_pr) - v(vss)
+let held_cas = v(vcas) - v(vss)
+let held_sf = v(vb_sf) - v(vss)
 alter vhpr dc = held_pr
 alter vhcas dc = held_cas
 alter vhsf dc = held_sf
 alter rhpr r = 1
 alter rhcas r = 1
 alter rhsf r = 1
-noise v(xdut.vsf) vlight dec 20 1 100k
+noise v(xdut.vsf, vss) vlight dec 20 1 100k
 let v_rms_wide_held = onoise_total
 set v_rms_wide_held = "$&v_rms_wide_held"
 

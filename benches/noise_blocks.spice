@@ -7,12 +7,12 @@ noise_blocks: each block's share of the front-end noise at vsf, on the schematic
 .control
 .include noise_scale.spice
 
-noise v(xdut.vsf) vlight dec 20 1 100
+noise v(xdut.vsf, vss) vlight dec 20 1 100
 let v_rms = onoise_total
 set v_rms = "$&v_rms"
 * The last argument keeps each device's density. ngspice's own per-device totals of the kit's
 * OSDI devices do not add up to onoise_total, so the densities are integrated here instead.
-noise v(xdut.vsf) vlight dec 20 1 100k 1
+noise v(xdut.vsf, vss) vlight dec 20 1 100k 1
 let v_rms_wide = onoise_total
 set v_rms_wide = "$&v_rms_wide"
 setplot previous

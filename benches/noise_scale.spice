@@ -13,5 +13,5 @@ set shot_ratio = "$&shot_ratio"
 
 * sensitivity dv(vsf)/dln(I) at 0.1 Hz; light moves iph only, not the dark current
 ac lin 1 0.1 0.1
-let sens = abs(v(xdut.vsf))*$i_tot/$i_ph
+let sens = abs(v(xdut.vsf) - v(vss))*$i_tot/$i_ph
 set sens = "$&sens"

@@ -2,23 +2,27 @@
 .include ../cells/pixel.spice
 .include fixture.spice
 
-vlight light 0 pwl(0 1 2m 1 2.01m 0.94)
+vlight light 0 pwl(0 1 {t_step} 1 {t_step + 10u} 0.94)
 
 .control
-save v(vdd) v(ack) v(nreq_on) v(nreq_off) v(xdut.vdiff) v(xdut.rst) v(xdut.rst_b)
-stop when v(nreq_off) < 0.5
-tran 0.1u 22m 0 10u
+save v(vdd_v) v(ack_v) v(nreq_on_v) v(nreq_off_v) v(xdut.vdiff) v(xdut.rst_b) v(vss)
+let t_run = step_at + 20m
+stop when v(nreq_off_v) < 0.5
+tran 0.1u $&t_run 0 10u
 let t_end = time[length(time)-1] + 300u
 delete all
 stop when time > $&t_end
 resume
-meas tran t_close when v(xdut.rst)=0.5 rise=last
-* The level that the closed switch holds is read when rst_b has risen by 10 mV. rst_b follows
-* the slow refractory ramp, so it starts to open the switch several us before rst falls.
-meas tran t_held when v(xdut.rst_b)=10m rise=last
-meas tran v_reset find v(xdut.vdiff) at=t_held
+let rst_b = v(xdut.rst_b) - v(vss)
+let vdiff = v(xdut.vdiff) - v(vss)
+let half = v(vdd_v)[0]/2
+meas tran t_close when rst_b=$&half fall=last
+* The level that the closed switch holds is read when rst_b has left vss by 10 mV, the start of
+* its current-limited ramp.
+meas tran t_held when rst_b=10m rise=last
+meas tran v_reset find vdiff at=t_held
 * last moment in reset when vdiff lies more than 1 mV from that level
-let outside = abs(v(xdut.vdiff) - v_reset) gt 1m
+let outside = abs(vdiff - v_reset) gt 1m
 let closed = (time ge t_close) and (time le t_held)
 let settle_us = 1e6*max(0, vecmax(time*(outside and closed)) - t_close)
 print settle_us

@@ -12,7 +12,7 @@
 vlight light 0 dc 1
 
 .control
-save v(vdd) v(ack) v(nreq_on) v(nreq_off) v(xdut.vsf)
+save v(vdd_v) v(ack_v) v(nreq_on_v) v(nreq_off_v) v(xdut.vsf) v(vss)
 tran 10u $&count_end 0 20u
 let win_from = hold_end
 let win_to = count_end
@@ -21,8 +21,9 @@ let requests = on_events + off_events
 
 * front end settled: last time vsf is 1 mV or more from its level 0.1 ms before the hold ends
 let held_at = hold_end - 0.1m
-meas tran vsf_held find v(xdut.vsf) at=$&held_at
-let far = abs(v(xdut.vsf) - vsf_held) ge 1m
+let vsf = v(xdut.vsf) - v(vss)
+meas tran vsf_held find vsf at=$&held_at
+let far = abs(vsf - vsf_held) ge 1m
 let before = time lt held_at
 let settle_ms = 1000*vecmax(time*far*before)
 print requests settle_ms
