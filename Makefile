@@ -4,7 +4,7 @@ CONFIG ?= signoff/pixel.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all sim demo test signoff layout extracted layout-png crossed model-sweep datasheet mismatch freq window por plots
+.PHONY: all sim demo test signoff layout extracted layout-png crossed model-sweep datasheet mismatch freq window por plots solver
 all: netlists layout extracted
 
 PYTHON_EXE ?= /opt/eda/bin/python
@@ -61,6 +61,11 @@ datasheet:
 
 # sweeps for the datasheet, outside CI; results in runs/, plots in doc/
 SWEEP_JOBS ?= 3
+
+# the threshold bench at the three corners under a second solver setting, KLU at a tenth of the
+# benches' reltol; the comparison in runs/solver.txt
+solver: netlists extracted
+	tclsh runs/solver.tcl $(SWEEP_JOBS)
 
 # row 3's OFF threshold sample by sample, extracted and schematic (about 124 threshold runs)
 mismatch: netlists extracted
