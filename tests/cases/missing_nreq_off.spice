@@ -1,14 +1,21 @@
 * no nreq_off line at all: the run must fail
 * expect: error nreq_off
 * on falls 40u; ack falls 16u, 38u 48u 58u, 97u; nothing drives nreq_off
-vvdd vdd 0 1.2
-von nreq_on 0 pwl(0 1.2 40u 1.2 40.01u 0 46u 0 46.01u 1.2)
-vack ack 0 pwl(0 0 12u 0 12.01u 1.2 16u 1.2 16.01u 0 32u 0 32.01u 1.2 38u 1.2 38.01u 0
+* vss at -1.3 V: read against ground, no line ever rises above half of vdd
+vvss vss 0 -1.3
+vvdd vdd vss 1.2
+von nreq_on vss pwl(0 1.2 40u 1.2 40.01u 0 46u 0 46.01u 1.2)
+vack ack vss pwl(0 0 12u 0 12.01u 1.2 16u 1.2 16.01u 0 32u 0 32.01u 1.2 38u 1.2 38.01u 0
 + 42u 0 42.01u 1.2 48u 1.2 48.01u 0 52u 0 52.01u 1.2 58u 1.2 58.01u 0
 + 92u 0 92.01u 1.2 97u 1.2 97.01u 0)
-rvdd vdd 0 1meg
-ron nreq_on 0 1meg
-rack ack 0 1meg
+rvdd vdd vss 1meg
+ron nreq_on vss 1meg
+rack ack vss 1meg
+
+* probes against vss, as in the fixture
+bvdd_v vdd_v 0 v = v(vdd, vss)
+back_v ack_v 0 v = v(ack, vss)
+bon_v nreq_on_v 0 v = v(nreq_on, vss)
 
 .control
 tran 0.1u 100u
