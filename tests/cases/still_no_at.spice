@@ -1,0 +1,21 @@
+* stillness: a deck that does not set still_at must fail
+* expect: error still_at
+* the front end is still, so only the missing time can fail the run
+.param t_step = 3m
+.csparam step_at = {t_step}
+
+vvss vss 0 pwl(0 -0.8 10m -0.81)
+
+.subckt synthetic vss
+vfollow vsf vss pwl(0 0.6 3m 0.6 3.01m 0.605)
+vamp vdiff vss pwl(0 0.8 3m 0.8 3.01m 0.77)
+.ends
+xdut vss synthetic
+
+.control
+save v(xdut.vsf) v(xdut.vdiff) v(vss)
+tran 1u 4m 0 10u
+.include still.spice
+print still_vsf_uv still_vdiff_mv
+.endc
+.end

@@ -142,9 +142,9 @@ Set-up and the main job, the pixel answering a -6 % step at tt with its event tr
 
     make demo
 
-The tests (netlists, structure, the project's own measurement code: the event counter and the
-threshold search, each on synthetic inputs with known answers, and the model in Icarus and
-Verilator on parameter files with known answers):
+The tests (netlists, structure, the project's own measurement code: the event counter, the
+threshold search and the stillness check before a step, each on synthetic inputs with known
+answers, and the model in Icarus and Verilator on parameter files with known answers):
 
     make test
 
