@@ -10,7 +10,6 @@ C {devices/ipin.sym} -240 20 0 0 {name=p3 lab=vdiff}
 C {devices/ipin.sym} -240 60 0 0 {name=p4 lab=ack}
 C {devices/opin.sym} -260 100 0 0 {name=p5 lab=nreq_on}
 C {devices/opin.sym} -260 140 0 0 {name=p6 lab=nreq_off}
-C {devices/opin.sym} -260 180 0 0 {name=p7 lab=rst}
 C {devices/opin.sym} -260 220 0 0 {name=p8 lab=rst_b}
 C {devices/ipin.sym} -240 260 0 0 {name=p9 lab=vb_on}
 C {devices/ipin.sym} -240 300 0 0 {name=p10 lab=vb_off}
@@ -541,23 +540,41 @@ C {devices/lab_pin.sym} 1100 1310 0 1 {name=l73 sig_type=std_logic lab=vss}
 N 1100 1250 1200 1250 {lab=vss}
 C {devices/lab_pin.sym} 1200 1250 0 1 {name=l74 sig_type=std_logic lab=vss}
 T {minimum size: closes the switches at once} 1020 1328 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1000 0 0 {name=xi6p
-l=0.13u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1000 0 0 {name=xrelp
+l=0.5u
 w=0.15u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=""
 }
-N 1420 1000 1380 1000 {lab=rst_b}
-C {devices/lab_pin.sym} 1380 1000 0 0 {name=l75 sig_type=std_logic lab=rst_b}
+N 1420 1000 1380 1000 {lab=refr}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l75 sig_type=std_logic lab=refr}
 N 1460 970 1460 940 {lab=vdd}
 C {devices/lab_pin.sym} 1460 940 0 1 {name=l76 sig_type=std_logic lab=vdd}
-N 1460 1030 1460 1060 {lab=rst}
-C {devices/lab_pin.sym} 1460 1060 0 1 {name=l77 sig_type=std_logic lab=rst}
+N 1460 1030 1460 1060 {lab=rel}
+C {devices/lab_pin.sym} 1460 1060 0 1 {name=l77 sig_type=std_logic lab=rel}
 N 1460 1000 1560 1000 {lab=vdd}
 C {devices/lab_pin.sym} 1560 1000 0 1 {name=l78 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1250 0 0 {name=xi6n
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1250 0 0 {name=xreln
+l=0.5u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 1420 1250 1380 1250 {lab=refr}
+C {devices/lab_pin.sym} 1380 1250 0 0 {name=l79 sig_type=std_logic lab=refr}
+N 1460 1220 1460 1190 {lab=rel}
+C {devices/lab_pin.sym} 1460 1190 0 1 {name=l80 sig_type=std_logic lab=rel}
+N 1460 1280 1460 1310 {lab=vss}
+C {devices/lab_pin.sym} 1460 1310 0 1 {name=l81 sig_type=std_logic lab=vss}
+N 1460 1250 1560 1250 {lab=vss}
+C {devices/lab_pin.sym} 1560 1250 0 1 {name=l82 sig_type=std_logic lab=vss}
+T {xrelp/xreln: long, as xi1p/xi1n: refr ramps
+slowly into their threshold} 1380 1328 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1250 0 0 {name=xsnap
 l=0.13u
 w=0.15u
 ng=1
@@ -565,15 +582,34 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=""
 }
-N 1420 1250 1380 1250 {lab=rst_b}
-C {devices/lab_pin.sym} 1380 1250 0 0 {name=l79 sig_type=std_logic lab=rst_b}
-N 1460 1220 1460 1190 {lab=rst}
-C {devices/lab_pin.sym} 1460 1190 0 1 {name=l80 sig_type=std_logic lab=rst}
-N 1460 1280 1460 1310 {lab=vss}
-C {devices/lab_pin.sym} 1460 1310 0 1 {name=l81 sig_type=std_logic lab=vss}
-N 1460 1250 1560 1250 {lab=vss}
-C {devices/lab_pin.sym} 1560 1250 0 1 {name=l82 sig_type=std_logic lab=vss}
-T {xi6p/xi6n: minimum size} 1380 1328 0 0 0.25 0.25 {layer=8}
+N 1780 1250 1740 1250 {lab=rel}
+C {devices/lab_pin.sym} 1740 1250 0 0 {name=l83 sig_type=std_logic lab=rel}
+N 1820 1220 1820 1190 {lab=refr}
+C {devices/lab_pin.sym} 1820 1190 0 1 {name=l84 sig_type=std_logic lab=refr}
+N 1820 1280 1820 1310 {lab=fbm}
+C {devices/lab_pin.sym} 1820 1310 0 1 {name=l85 sig_type=std_logic lab=fbm}
+N 1820 1250 1920 1250 {lab=vss}
+C {devices/lab_pin.sym} 1920 1250 0 1 {name=l86 sig_type=std_logic lab=vss}
+T {feedback from rel: once rel rises, refr falls
+to vss in ns and xi5n turns off at once} 1740 1328 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1500 0 0 {name=xsnapen
+l=0.13u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=""
+}
+N 1780 1500 1740 1500 {lab=ack_b}
+C {devices/lab_pin.sym} 1740 1500 0 0 {name=l87 sig_type=std_logic lab=ack_b}
+N 1820 1470 1820 1440 {lab=fbm}
+C {devices/lab_pin.sym} 1820 1440 0 1 {name=l88 sig_type=std_logic lab=fbm}
+N 1820 1530 1820 1560 {lab=vss}
+C {devices/lab_pin.sym} 1820 1560 0 1 {name=l89 sig_type=std_logic lab=vss}
+N 1820 1500 1920 1500 {lab=vss}
+C {devices/lab_pin.sym} 1920 1500 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {off while ack is high, so that xpu
+can charge refr} 1740 1578 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} -1620 130 0 0 {name=xnoffc1
 l=4u
 w=8u

@@ -26,12 +26,9 @@ T {nreq_on} 75 -56 0 1 0.2 0.2 {}
 B 5 97.5 -32.5 102.5 -27.5 {name=nreq_off dir=out}
 L 4 80 -30 100 -30 {}
 T {nreq_off} 75 -36 0 1 0.2 0.2 {}
-B 5 97.5 -12.5 102.5 -7.5 {name=rst dir=out}
+B 5 97.5 -12.5 102.5 -7.5 {name=rst_b dir=out}
 L 4 80 -10 100 -10 {}
-T {rst} 75 -16 0 1 0.2 0.2 {}
-B 5 97.5 7.5 102.5 12.5 {name=rst_b dir=out}
-L 4 80 10 100 10 {}
-T {rst_b} 75 4 0 1 0.2 0.2 {}
+T {rst_b} 75 -16 0 1 0.2 0.2 {}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=vb_on dir=in}
 L 4 -100 -10 -80 -10 {}
 T {vb_on} -75 -16 0 0 0.2 0.2 {}

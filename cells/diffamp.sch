@@ -8,7 +8,6 @@ C {devices/iopin.sym} -260 -60 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -260 -20 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -240 20 0 0 {name=p3 lab=vsf}
 C {devices/opin.sym} -260 60 0 0 {name=p4 lab=vdiff}
-C {devices/ipin.sym} -240 100 0 0 {name=p5 lab=rst}
 C {devices/ipin.sym} -240 140 0 0 {name=p6 lab=rst_b}
 C {devices/ipin.sym} -240 180 0 0 {name=p7 lab=vb_diff}
 C {devices/ipin.sym} -240 220 0 0 {name=p8 lab=vcasp}

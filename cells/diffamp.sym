@@ -20,15 +20,12 @@ T {vsf} -75 -46 0 0 0.2 0.2 {}
 B 5 97.5 -42.5 102.5 -37.5 {name=vdiff dir=out}
 L 4 80 -40 100 -40 {}
 T {vdiff} 75 -46 0 1 0.2 0.2 {}
-B 5 -102.5 -22.5 -97.5 -17.5 {name=rst dir=in}
+B 5 -102.5 -22.5 -97.5 -17.5 {name=rst_b dir=in}
 L 4 -100 -20 -80 -20 {}
-T {rst} -75 -26 0 0 0.2 0.2 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=rst_b dir=in}
+T {rst_b} -75 -26 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=vb_diff dir=in}
 L 4 -100 0 -80 0 {}
-T {rst_b} -75 -6 0 0 0.2 0.2 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=vb_diff dir=in}
-L 4 -100 20 -80 20 {}
-T {vb_diff} -75 14 0 0 0.2 0.2 {}
+T {vb_diff} -75 -6 0 0 0.2 0.2 {}
 B 5 97.5 -2.5 102.5 2.5 {name=vcasp dir=in}
 L 4 80 0 100 0 {}
 T {vcasp} 75 -6 0 1 0.2 0.2 {}

@@ -5,6 +5,6 @@
 xpr vdd vss pd vpr vb_pr vcas photoreceptor
 xpa vdd vss vpr vpre vs preamp
 xsf vdd vss vpre vsf vb_sf sf
-xda vdd vss vsf vdiff rst rst_b vb_diff vcasp diffamp
-xca vdd vss vdiff ack nreq_on nreq_off rst rst_b vb_on vb_off vb_refr cmp_aer
+xda vdd vss vsf vdiff rst_b vb_diff vcasp diffamp
+xca vdd vss vdiff ack nreq_on nreq_off rst_b vb_on vb_off vb_refr cmp_aer
 .ends pixel

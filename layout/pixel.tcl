@@ -649,8 +649,9 @@ proc draw_core {} {
 
 
 # Handshake and reset logic of cmp_aer, x 35.5 to 44.74 um.
-# One device per row, nFETs on the left, pFETs on the right. Horizontal metal1 joins a device to
-# vertical metal2 tracks between the columns; vss and vdd run as metal1 rails at the two edges.
+# One device per column in a row: nFETs on the left, pFETs and the second nFET of a row on the
+# right. Horizontal metal1 joins a device to vertical metal2 tracks between the columns; vss and
+# vdd run as metal1 rails at the two edges.
 
 proc logic_box {layer x1 y1 x2 y2} {
     box $x1 $y1 $x2 $y2
@@ -731,7 +732,7 @@ proc draw_logic {} {
     set B 39.95
     set D 40.45
 
-    # rows, bottom up: name type w l x (pFETs sit 0.205 lower, so channels line up)
+    # rows, bottom up: name type w l (pFETs sit 0.205 lower, so channels line up)
     set rows {
         {xi1n nmos 0.15 0.5  xi1p pmos 0.15 0.5}
         {xi2n nmos 0.15 0.13 xi2p pmos 0.15 0.13}
@@ -740,25 +741,28 @@ proc draw_logic {} {
         {xron nmos 0.3 0.13}
         {xi4n nmos 0.15 0.13 xi4p pmos 0.15 0.13}
         {xpu pmos 0.15 1}
+        {xreln nmos 0.15 0.5 xrelp pmos 0.15 0.5}
         {xrf nmos 0.5 4}
         {xcr nmos 2.2 1}
+        {xsnapen nmos 0.15 0.13 xsnap nmos 0.15 0.13}
         {xi5n nmos 0.15 0.13}
         {xslow pmos 0.15 4}
         {xnslow nmos 0.5 4}
         {xpslow pmos 0.15 4}
-        {xi6n nmos 0.15 0.13 xi6p pmos 0.15 0.13}
     }
     set y 3.0
     foreach row $rows {
         set top $y
+        set column $nx
         foreach {name type w l} $row {
             if {$type eq "nmos"} {
-                logic_dev nmos $name $nx $y $w $l
+                logic_dev nmos $name $column $y $w $l
             } else {
                 set x [expr {$l >= 4 ? $plong : $px}]
                 logic_dev pmos $name $x [expr {$y - 0.205}] $w $l
             }
             set top [expr {max($top, [lindex $::logic_t($name,box) 3])}]
+            set column $px
         }
         set y [expr {$top + 1.0}]
     }
@@ -766,7 +770,7 @@ proc draw_logic {} {
 
     # inverters: input on the gate line, output between the columns
     foreach {n p in out} [list xi1n xi1p $C $A  xi2n xi2p $A $B  xi3n xi3p $C $A \
-                               xi4n xi4p $C $B  xi6n xi6p $B $D] {
+                               xi4n xi4p $C $B  xreln xrelp $A $D] {
         logic_pad $n D $vss_x
         logic_pad $p S $vdd_x
         logic_pad $n S [logic_x $p D] [list $out]
@@ -794,6 +798,20 @@ proc draw_logic {} {
     logic_box metal1 [expr {[logic_x xcr S] - 0.13}] $yb [expr {[logic_x xcr S] + 0.13}] [logic_y xcr S]
     logic_box metal1 $vss_x $yb [expr {[logic_x xcr S] + 0.13}] [expr {$yb + 0.26}]
 
+    # feedback pair on refr
+    # Neither diffusion of xsnap is on vss, so its left one takes refr and fbm runs on metal1
+    # below the row to xsnapen.
+    logic_pad xsnapen D $vss_x
+    logic_gate xsnapen [expr {$B + 0.15}] [list $B]
+    logic_pad xsnap D [expr {$A - 0.15}] [list $A]
+    logic_gate xsnap [expr {$D - 0.15}] [list $D]
+    set yb [expr {[lindex $::logic_t(xsnap,box) 1] - 0.45}]
+    foreach name {xsnapen xsnap} {
+        set x [logic_x $name S]
+        logic_box metal1 [expr {$x - 0.13}] $yb [expr {$x + 0.13}] [expr {[logic_y $name S] + 0.04}]
+    }
+    logic_box metal1 [expr {[logic_x xsnapen S] - 0.13}] $yb [expr {[logic_x xsnap S] + 0.13}] [expr {$yb + 0.26}]
+
     # reset pull-down and slow release
     logic_pad xi5n D $vss_x
     logic_pad xi5n S [expr {$B + 0.15}] [list $B]
@@ -815,45 +833,40 @@ proc draw_logic {} {
     logic_track $A [expr {[ly xi3n S] - $e}] [expr {[ly xron G] + $e}]
     logic_track $A [expr {[ly xpu D] - $e}] [expr {[ly xi5n G] + $e}]
     logic_track $B [expr {[ly xi2n S] - $e}] [expr {[ly xroff G] + $e}]
-    logic_track $B [expr {[ly xi4n S] - $e}] [expr {[ly xpu G] + $e}]
-    logic_track $B [expr {[ly xi5n S] - $e}] [expr {[ly xi6n G] + 0.6}]
+    logic_track $B [expr {[ly xi4n S] - $e}] [expr {[ly xsnapen G] + $e}]
+    logic_track $B [expr {[ly xi5n S] - $e}] [expr {[ly xslow D] + $e}]
     logic_track $C [expr {[ly xi1n G] - 0.6}] [expr {[ly xi1n G] + $e}]
     logic_track $C [expr {[ly xi3n G] - 0.6}] [expr {[ly xi3n G] + $e}]
     logic_track $C [expr {[ly xi4n G] - 0.6}] [expr {[ly xi4n G] + $e}]
     logic_track $C [expr {[ly xrf G] - $e}] [expr {[ly xnslow G] + 0.6}]
     logic_track $D [expr {[ly xroff S] - $e}] [expr {[ly xroff S] + 0.6}]
     logic_track $D [expr {[ly xron S] - $e}] [expr {[ly xron S] + 0.6}]
+    logic_track $D [expr {[ly xreln S] - $e}] [expr {[ly xsnap G] + $e}]
     logic_track $D [expr {[ly xslow G] - $e}] [expr {[ly xpslow G] + $e}]
-    logic_track $D [expr {[ly xi6n S] - $e}] [expr {[ly xi6n S] + 0.6}]
 
-    # rails with their taps; the n-well is broken only by the two long nFET rows
+    # rails with their taps; the long pFETs have wells of their own
     logic_box metal1 [expr {$vss_x - 0.2}] 2.0 [expr {$vss_x + 0.2}] [expr {$ytop + 0.5}]
     logic_box psubdiff [expr {$vss_x - 0.17}] 2.2 [expr {$vss_x + 0.17}] [expr {$ytop + 0.3}]
     logic_box psubdiffcont [expr {$vss_x - 0.08}] 2.3 [expr {$vss_x + 0.08}] [expr {$ytop + 0.2}]
     logic_box metal1 [expr {$vdd_x - 0.2}] 2.0 [expr {$vdd_x + 0.2}] [expr {$ytop + 0.5}]
-    set wells [list [list xi1p xpu] [list xslow xslow] [list xpslow xi6p]]
-    foreach pair $wells {
-        lassign $pair first last
-        set y1 [expr {[lindex $::logic_t($first,box) 1]}]
-        set y2 [expr {[lindex $::logic_t($last,box) 3]}]
-        logic_box nwell $px $y1 44.7 $y2
-        logic_box nsubdiff [expr {$vdd_x - 0.17}] [expr {$y1 + 0.3}] [expr {$vdd_x + 0.17}] [expr {$y2 - 0.3}]
-        logic_box nsubdiffcont [expr {$vdd_x - 0.08}] [expr {$y1 + 0.4}] [expr {$vdd_x + 0.08}] [expr {$y2 - 0.4}]
-    }
+    set y1 [lindex $::logic_t(xi1p,box) 1]
+    set y2 [lindex $::logic_t(xrelp,box) 3]
+    logic_box nwell $px $y1 44.7 $y2
+    logic_box nsubdiff [expr {$vdd_x - 0.17}] [expr {$y1 + 0.3}] [expr {$vdd_x + 0.17}] [expr {$y2 - 0.3}]
+    logic_box nsubdiffcont [expr {$vdd_x - 0.08}] [expr {$y1 + 0.4}] [expr {$vdd_x + 0.08}] [expr {$y2 - 0.4}]
     foreach name {xslow xpslow} {
         lassign $::logic_t($name,box) x1 y1 x2 y2
         logic_box nwell $x1 [expr {$y1 - 0.8}] 44.7 [expr {$y2 + 0.2}]
+        logic_box nsubdiff [expr {$vdd_x - 0.17}] [expr {$y1 - 0.5}] [expr {$vdd_x + 0.17}] [expr {$y2 - 0.1}]
+        logic_box nsubdiffcont [expr {$vdd_x - 0.08}] [expr {$y1 - 0.4}] [expr {$vdd_x + 0.08}] [expr {$y2 - 0.2}]
     }
-    lassign $::logic_t(xslow,box) x1 y1 x2 y2
-    logic_box nsubdiff [expr {$vdd_x - 0.17}] [expr {$y1 - 0.5}] [expr {$vdd_x + 0.17}] [expr {$y2 - 0.1}]
-    logic_box nsubdiffcont [expr {$vdd_x - 0.08}] [expr {$y1 - 0.4}] [expr {$vdd_x + 0.08}] [expr {$y2 - 0.2}]
 
     # pin points for the level above
     set ::logic_pins [list \
         c_off [list $C [ly xi1n G]] c_on [list $C [ly xi3n G]] ack [list $C [ly xi4n G]] \
         vb_refr [list $C [expr {[ly xnslow G] + 0.4}]] \
         nreq_off [list $D [expr {[ly xroff S] + 0.35}]] nreq_on [list $D [expr {[ly xron S] + 0.35}]] \
-        rst [list $D [expr {[ly xi6n S] + 0.35}]] rst_b [list $B [expr {[ly xi6n G] + 0.35}]] \
+        rst_b [list $B [expr {[ly xi5n S] + 0.35}]] \
         vss [list $vss_x 2.4] vss [list $vss_x [expr {$ytop + 0.1}]] \
         vdd [list $vdd_x 2.4] vdd [list $vdd_x [expr {$ytop + 0.1}]]]
     foreach x [list $vss_x $vdd_x] {

@@ -15,8 +15,8 @@ set ports {
     photoreceptor {vdd vss pd vpr vb_pr vcas}
     preamp        {vdd vss vpr vpre vs}
     sf            {vdd vss vpre vsf vb_sf}
-    diffamp       {vdd vss vsf vdiff rst rst_b vb_diff vcasp}
-    cmp_aer       {vdd vss vdiff ack nreq_on nreq_off rst rst_b vb_on vb_off vb_refr}
+    diffamp       {vdd vss vsf vdiff rst_b vb_diff vcasp}
+    cmp_aer       {vdd vss vdiff ack nreq_on nreq_off rst_b vb_on vb_off vb_refr}
 }
 set kit_models {sg13_lv_nmos sg13_lv_pmos cap_cmim cparasitic}
 
