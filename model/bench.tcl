@@ -110,11 +110,11 @@ proc wiring {netlist instances nets} {
 # the array's nets, present in every block run, and each block run's own
 set array_nets {vdd vb_pr vcas vs vb_sf vb_diff vcasp vb_on vb_off vb_refr nreq_on nreq_off}
 write_text front_end_wiring.spice \
-    [wiring $netlist {xpr xpa xsf xda} [concat $array_nets pd vpr vpre vsf vdiff rst rst_b]]
+    [wiring $netlist {xpr xpa xsf xda} [concat $array_nets pd vpr vpre vsf vdiff rst_b]]
 write_text differencing_wiring.spice \
-    [wiring $netlist {xpr xpa xsf xda xca} [concat $array_nets pd vpr vpre vsf vdiff rst rst_b ack]]
+    [wiring $netlist {xpr xpa xsf xda xca} [concat $array_nets pd vpr vpre vsf vdiff rst_b ack]]
 write_text comparators_wiring.spice \
-    [wiring $netlist {xca} [concat $array_nets vdiff rst rst_b ack]]
+    [wiring $netlist {xca} [concat $array_nets vdiff rst_b ack]]
 
 # front end: gain and band to vsf
 file copy -force [file join $root model blocks front_end.spice] front_end.spice

@@ -6,7 +6,7 @@
 
 vdiff vdiff 0 {vdd/2}
 vack ack 0 0
-xca vdd 0 vdiff ack nreq_on nreq_off rst rst_b vb_on vb_off vb_refr cmp_aer
+xca vdd 0 vdiff ack nreq_on nreq_off rst_b vb_on vb_off vb_refr cmp_aer
 
 .control
 op

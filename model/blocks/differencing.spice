@@ -18,14 +18,14 @@ rack ack_src ack 1k
 xpr vdd 0 pd vpr vb_pr vcas photoreceptor
 xpa vdd 0 vpr vpre vs preamp
 xsf vdd 0 vpre vsf vb_sf sf
-xda vdd 0 vsf vdiff rst rst_b vb_diff vcasp diffamp
-xca vdd 0 vdiff ack nreq_on nreq_off rst rst_b vb_on vb_off vb_refr cmp_aer
+xda vdd 0 vsf vdiff rst_b vb_diff vcasp diffamp
+xca vdd 0 vdiff ack nreq_on nreq_off rst_b vb_on vb_off vb_refr cmp_aer
 
 .control
-save v(vdd) v(vsf) v(vdiff) v(rst) v(nreq_on) v(nreq_off)
+save v(vdd) v(vsf) v(vdiff) v(rst_b) v(nreq_on) v(nreq_off)
 tran 1u 22m 0 10u
 let half = v(vdd)/2
-meas tran release_s when v(rst)=half fall=1
+meas tran release_s when v(rst_b)=half rise=1
 meas tran step_level_v find v(vdiff) at=2m
 meas tran drift_end_v find v(vdiff) at=22m
 meas tran vsf_end_v find v(vsf) at=22m

@@ -12,8 +12,7 @@ cpd pd 0 100f
 xpr vdd 0 pd vpr vb_pr vcas photoreceptor
 xpa vdd 0 vpr vpre vs preamp
 xsf vdd 0 vpre vsf vb_sf sf
-xda vdd 0 vsf vdiff rst rst_b vb_diff vcasp diffamp
-vrst rst 0 {vdd}
+xda vdd 0 vsf vdiff rst_b vb_diff vcasp diffamp
 vrstb rst_b 0 0
 
 .control
