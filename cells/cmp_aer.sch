@@ -763,12 +763,12 @@ N 1100 1830 1100 1860 {lab=rst_b}
 C {devices/lab_pin.sym} 1100 1860 0 1 {name=l242 sig_type=std_logic lab=rst_b}
 N 1100 1800 1200 1800 {lab=vdd}
 C {devices/lab_pin.sym} 1200 1800 0 1 {name=l243 sig_type=std_logic lab=vdd}
-T {rst_b's only pull-up, i_refr into the switches'
+T {rst_b's only pull-up, i_refr/2 into the switches'
 gates: they open over several us, so the
 amplifiers take back their channel charge} 1020 1878 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1800 0 0 {name=xpslow
 l=4u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -782,7 +782,8 @@ N 1460 1830 1460 1860 {lab=pslow}
 C {devices/lab_pin.sym} 1460 1860 0 1 {name=l246 sig_type=std_logic lab=pslow}
 N 1460 1800 1560 1800 {lab=vdd}
 C {devices/lab_pin.sym} 1560 1800 0 1 {name=l247 sig_type=std_logic lab=vdd}
-T {mirror diode for xslow} 1380 1878 0 0 0.25 0.25 {layer=8}
+T {mirror diode at twice xslow's width:
+xslow carries i_refr/2} 1380 1878 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2050 0 0 {name=xnslow
 l=4u
 w=0.5u

@@ -748,7 +748,7 @@ proc draw_logic {} {
         {xi5n nmos 0.15 0.13}
         {xslow pmos 0.15 4}
         {xnslow nmos 0.5 4}
-        {xpslow pmos 0.15 4}
+        {xpslow pmos 0.3 4}
     }
     set y 3.0
     foreach row $rows {
