@@ -4,9 +4,12 @@
 .include array.spice
 .include comparators_wiring.spice
 
+* the array returns to vss, which is ground in this run
+vground vss 0 0
+
 vdiff vdiff 0 {vdd/2}
 vack ack 0 0
-xca vdd 0 vdiff ack nreq_on nreq_off rst rst_b vb_on vb_off vb_refr cmp_aer
+xca vdd 0 vdiff ack nreq_on nreq_off rst_b vb_on vb_off vb_refr cmp_aer
 
 .control
 op

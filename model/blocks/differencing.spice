@@ -9,33 +9,42 @@
 * is held to 1 ms, as in every bench window.
 .param dlight = 0
 vlight light 0 pwl(0 1 2m 1 2.01m {1 + dlight})
-bphoto pd 0 i = {iph}*v(light)
-bdark pd 0 i = 1f*pwr(2, (temper - 25)/8)
-cpd pd 0 100f
-vack ack_src 0 pwl(0 {vdd} 1m {vdd} 1.00001m 0)
+bphoto pd vss i = {iph}*v(light)
+bdark pd vss i = 1f*pwr(2, (temper - 25)/8)
+cpd pd vss 100f
+vack ack_src vss pwl(0 {vdd} 1m {vdd} 1.00001m 0)
 rack ack_src ack 1k
 
-xpr vdd 0 pd vpr vb_pr vcas photoreceptor
-xpa vdd 0 vpr vpre vs preamp
-xsf vdd 0 vpre vsf vb_sf sf
-xda vdd 0 vsf vdiff rst rst_b vb_diff vcasp diffamp
-xca vdd 0 vdiff ack nreq_on nreq_off rst rst_b vb_on vb_off vb_refr cmp_aer
+* ground at vsf, as in the benches' fixture, so that ngspice resolves the follower's currents
+eref vss 0 vss vsf 1
+
+xpr vdd vss pd vpr vb_pr vcas photoreceptor
+xpa vdd vss vpr vpre vs preamp
+xsf vdd vss vpre vsf vb_sf sf
+xda vdd vss vsf vdiff rst_b vb_diff vcasp diffamp
+xca vdd vss vdiff ack nreq_on nreq_off rst_b vb_on vb_off vb_refr cmp_aer
 
 .control
-save v(vdd) v(vsf) v(vdiff) v(rst) v(nreq_on) v(nreq_off)
+save v(vdd) v(vsf) v(vdiff) v(rst_b) v(nreq_on) v(nreq_off) v(vss)
 tran 1u 22m 0 10u
-let half = v(vdd)/2
-meas tran release_s when v(rst)=half fall=1
-meas tran step_level_v find v(vdiff) at=2m
-meas tran drift_end_v find v(vdiff) at=22m
-meas tran vsf_end_v find v(vsf) at=22m
+let vdd_v = v(vdd) - v(vss)
+let vsf_v = v(vsf) - v(vss)
+let vdiff_v = v(vdiff) - v(vss)
+let nreq_on_v = v(nreq_on) - v(vss)
+let nreq_off_v = v(nreq_off) - v(vss)
+let half = vdd_v[0]/2
+let rst_b_v = v(rst_b) - v(vss)
+meas tran release_s when rst_b_v=$&half rise=1
+meas tran step_level_v find vdiff_v at=2m
+meas tran drift_end_v find vdiff_v at=22m
+meas tran vsf_end_v find vsf_v at=22m
 
 * leak: a line through vdiff at the step time and at the end of the window; the reset level is
 * that line at the release
 let leak_v_per_s = (drift_end_v - step_level_v)/20m
 let reset_level_v = step_level_v - leak_v_per_s*(2m - release_s)
 let refractory_s = release_s - 1m
-let requests = vecmax((v(nreq_on) lt half) or (v(nreq_off) lt half))
+let requests = vecmax((nreq_on_v lt half) or (nreq_off_v lt half))
 print reset_level_v leak_v_per_s refractory_s
 set quiet_end = "$&drift_end_v"
 set quiet_vsf = "$&vsf_end_v"
@@ -45,10 +54,15 @@ set quiet_requests = "$&requests"
 alterparam dlight = 30m
 reset
 tran 1u 22m 0 10u
-meas tran on_vdiff_v find v(vdiff) at=22m
-meas tran on_vsf_v find v(vsf) at=22m
-let half = v(vdd)/2
-let requests = $quiet_requests + vecmax((v(nreq_on) lt half) or (v(nreq_off) lt half))
+let vdd_v = v(vdd) - v(vss)
+let vsf_v = v(vsf) - v(vss)
+let vdiff_v = v(vdiff) - v(vss)
+let nreq_on_v = v(nreq_on) - v(vss)
+let nreq_off_v = v(nreq_off) - v(vss)
+let half = vdd_v[0]/2
+meas tran on_vdiff_v find vdiff_v at=22m
+meas tran on_vsf_v find vsf_v at=22m
+let requests = $quiet_requests + vecmax((nreq_on_v lt half) or (nreq_off_v lt half))
 let diff_gain_on = (on_vdiff_v - $quiet_end)/($quiet_vsf - on_vsf_v)
 set on_requests = "$&requests"
 set on_gain = "$&diff_gain_on"
@@ -58,10 +72,15 @@ set on_gain = "$&diff_gain_on"
 alterparam dlight = -6m
 reset
 tran 1u 22m 0 10u
-meas tran off_vdiff_v find v(vdiff) at=22m
-meas tran off_vsf_v find v(vsf) at=22m
-let half = v(vdd)/2
-let requests = $on_requests + vecmax((v(nreq_on) lt half) or (v(nreq_off) lt half))
+let vdd_v = v(vdd) - v(vss)
+let vsf_v = v(vsf) - v(vss)
+let vdiff_v = v(vdiff) - v(vss)
+let nreq_on_v = v(nreq_on) - v(vss)
+let nreq_off_v = v(nreq_off) - v(vss)
+let half = vdd_v[0]/2
+meas tran off_vdiff_v find vdiff_v at=22m
+meas tran off_vsf_v find vsf_v at=22m
+let requests = $on_requests + vecmax((nreq_on_v lt half) or (nreq_off_v lt half))
 let diff_gain_off = ($quiet_end - off_vdiff_v)/(off_vsf_v - $quiet_vsf)
 let diff_gain_on = $on_gain
 
