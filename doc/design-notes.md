@@ -421,3 +421,56 @@ model agreed within 0.28, 0.39 and 0.18 %. But with pivrel 1 (and 0.9) the thres
 on "timestep too small" at tt and ss_cold during a handshake, so the benches keep the default
 pivoting and the biases as signed off. Row 7 stays open at tt and ss_cold (signoff/pending), and
 the OFF threshold of the drawn pixel at tt carries this uncertainty of about 0.4 % (1.50 to 1.93 %).
+
+## Fifth step: figures the solver cannot move
+
+### Release from a clean edge
+
+The refractory node refr used to fall at i_refr through the threshold of xi5n, a minimum nFET that
+holds rst_b low. The release of the reset switches had no defined start, and a minimum gate sat
+in a slow crossing, where ngspice stopped with "timestep too small". Beside it, xi6p and xi6n made
+rst from rst_b for a port that reached no device. In cmp_aer now:
+
+- xrelp and xreln (0.15/0.5 um, long like xi1p and xi1n) turn refr into rel, and xsnap in series
+  with xsnapen (0.15/0.13 um each) pulls refr to vss once rel rises. xsnapen's gate is ack_b, so
+  the feedback is off while xpu charges refr. refr falls from the inverter's trip to vss in under
+  a nanosecond, and xi5n turns off at that instant.
+- xi6p, xi6n and the rst port are gone from cmp_aer and diffamp; reset_settle takes the closing
+  instant from rst_b falling through half the supply, and the differencing block run takes the
+  release from rst_b rising through it.
+- The logic block gains two rows (the inverter, and the series pair side by side with fbm on
+  metal1 below them) and loses the xi6 row; it spans y 2.0 to 32.5 um (30.7 um before).
+
+Without the inverter's gates and 3 fF of wiring up to its row, rst_b rose through the switches'
+turn-off at 0.19 V/us at ff_hot instead of 0.13 V/us. The switches then left vdiff 28 mV under
+its reset level instead of 23 mV, less than 2 mV above the OFF trip: at ff_hot a -6 % step gave
+13 handshakes instead of 6, and a -1 % step at 200 pA fired (row 2). xpslow is now twice xslow's width, so rst_b ramps at i_refr/2 (0.10 V/us at ff_hot) and
+the release leaves vdiff 19 mV low. A 4 fF nFET gate on rst_b slowed the ramp as much but left
+25 mV, because its capacitance sets in only above its threshold; both were tried on the extracted
+netlist edited by hand.
+
+The refr edge couples into rst_b (it dips to -8 mV) and through the closed switches into vdiff,
+which moves about 1 mV for under a microsecond just before the release. reset_settle counts that
+dip: vdiff stays within 1 mV of its held level from 12 us after the switch closes until the edge,
+but the figure reads 34.4 us.
+
+Figures on the extracted pixel with nominal devices, each from `signoff sim signoff/pixel.toml
+BENCH --corner C --samples 0`: the pixel before the change, with the new stage and xslow at
+i_refr, and as it is now:
+
+| bench, corner | before | stage, i_refr | stage, i_refr/2 |
+|---|---|---|---|
+| function, tt: handshakes | 4 | 4 | 3 |
+| function, ff_hot: handshakes | 6 | 13 | 4 |
+| steps, ff_hot, 200 pA: events of a -1 % step | 0 | 1 | 0 |
+| threshold, tt: OFF and ON | 1.93 and 4.92 % | 1.75 and 5.06 % | 2.22 and 4.60 % |
+| reset_settle, tt: settle_us | 9.19 | 12.26 | 34.4 |
+
+With i_refr/2 the steps bench meets every row 2 figure at tt, ss_cold and ff_hot, ramp at tt gives
+one OFF event and startup at tt no request, and none of these runs stopped on the solver. The
+threshold search at ss_cold still stops on "timestep too small" in one trial, at an OFF request
+rather than at a release; it stopped in another trial before the change, and with ngspice's KLU
+solver it finishes (OFF 2.71 %, ON 5.41 %).
+
+`signoff run signoff/pixel_drawn.toml` passes: DRC, LVS, the function bench on Magic's netlist
+(3, 2 and 3 handshakes at tt, ss_cold and ff_hot) and the c1_unit_open fault.
