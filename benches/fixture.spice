@@ -3,9 +3,9 @@
 
 .param t_hold = 1m
 
-* The stimulus comes 6 ms after the release. At ff_hot the release kicks vsf by about 0.3 mV, and
+* The stimulus comes 7 ms after the release. At ff_hot the release kicks vsf by about 0.3 mV, and
 * the 15 pA follower takes that long to bring vsf within 10 uV per millisecond of its level.
-.param t_step = 7m
+.param t_step = 8m
 .csparam step_at = {t_step}
 
 * photodiode: light is the bench's relative intensity, 1 = iph
