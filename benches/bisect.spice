@@ -26,6 +26,7 @@ let bisect_move_vdiff = 0
 let bisect_still_vsf = 0
 let bisect_still_vdiff = 0
 let bisect_margin = 0
+let bisect_shift = 0
 let bisect_found = vector(2)*0
 let bisect_floor = vector(2)*0
 let bisect_trip = vector(2)*0
@@ -79,18 +80,21 @@ while bisect_side lt bisect_last
     let trial_vdiff = v(xdut.vdiff) - v(vss)
     let trial_vsf = v(xdut.vsf) - v(vss)
     let trial_still = (time ge step_at - 1m) and (time le step_at)
+    let trial_step = floor(mean(time le step_at)*bisect_n + 0.5) - 1
+    let trial_held = floor(mean(time le release_at - 10u)*bisect_n + 0.5) - 1
     if bisect_t_request gt step_at
       let bisect_move_vsf = vecmax(trial_vsf*trial_still - 10*(1 - trial_still)) - vecmin(trial_vsf*trial_still + 10*(1 - trial_still))
       let bisect_move_vdiff = vecmax(trial_vdiff*trial_still - 10*(1 - trial_still)) - vecmin(trial_vdiff*trial_still + 10*(1 - trial_still))
       let bisect_still_vsf = max(bisect_still_vsf, bisect_move_vsf)
       let bisect_still_vdiff = max(bisect_still_vdiff, bisect_move_vdiff)
+      let bisect_shift = trial_vdiff[trial_step] - trial_vdiff[trial_held]
     end
 
     * handshake: 200 us to acknowledge and release the request, for the reset margin, which the
     * OFF side alone does not give
     if bisect_fired
       let bisect_v_trip = trial_vdiff[bisect_n-1]
-      let bisect_v_reset = trial_vdiff[floor(mean(time le step_at)*bisect_n + 0.5) - 1]
+      let bisect_v_reset = trial_vdiff[trial_step]
     end
     if bisect_fired and (bisect_last gt 1)
       delete all
@@ -185,6 +189,10 @@ end
 let vsf_still_uv = 1e6*bisect_still_vsf
 let vdiff_still_mv = 1e3*bisect_still_vdiff
 print vsf_still_uv vdiff_still_mv
+
+* settled level at the step against the level that the closed switch held before the release
+let release_shift_mv = 1e3*bisect_shift
+print release_shift_mv
 if bisect_still_vsf gt 10u
   echo "Error: vsf moved $&vsf_still_uv uV in the last millisecond before a step"
 end

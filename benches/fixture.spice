@@ -2,6 +2,7 @@
 .include array.spice
 
 .param t_hold = 1m
+.csparam release_at = {t_hold}
 
 * The stimulus comes 7 ms after the release. At ff_hot the release kicks vsf by about 0.3 mV, and
 * the 15 pA follower takes that long to bring vsf within 10 uV per millisecond of its level.

@@ -15,12 +15,12 @@
 * and leaves the cascode 4 UT and 50 mV of ON room. 4 nA elsewhere settles the reset in 3 us.
 .param i_diff = {corner_id == 2 ? 8n : 4n}
 .param i_casp = {0.8*i_diff}
-.param i_on = {i_diff/6}
-* OFF sits about 2 % from reset. At ff_hot it sits further out, because there the leak that the
-* twin's mismatch leaves moves vdiff by up to 15 mV toward OFF within a 20 ms trial. On the drawn
-* pixel the reset level creeps 6 mV toward ON in the first milliseconds after release (vsf
-* recovering through C1), so the ratios are 12 % above the schematic's 1.68 and 1.77.
-.param i_off = {(corner_id == 2 ? 1.98 : 1.88)*i_diff}
+
+* Comparator ratios per corner, placed on the threshold bench's figures: OFF about 2 % from the
+* settled reset level and ON about 4.3 % at tt; the release leaves vdiff several mV under its held
+* level, most at ff_hot, and the ratios include that.
+.param i_on = {i_diff/(corner_id == 0 ? 4.6 : 4.4)}
+.param i_off = {(corner_id == 1 ? 2.00 : corner_id == 2 ? 2.07 : 2.16)*i_diff}
 
 * refractory time
 .param i_refr = {corner_id == 2 ? 1.25n : 0.5n}

@@ -3,6 +3,7 @@
 * the light steps by -6 % in every trial
 .param t_step = 2m
 .csparam step_at = {t_step}
+.csparam release_at = 0.5m
 .param off_at = 1.73
 .param on_at = 4.41
 .param light_to = 1

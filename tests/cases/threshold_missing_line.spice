@@ -3,6 +3,7 @@
 * the OFF request line is named nreq_x, so there is no nreq_off_v
 .param t_step = 2m
 .csparam step_at = {t_step}
+.csparam release_at = 0.5m
 .param off_at = 1.73
 .param on_at = 4.41
 .param light_to = 1

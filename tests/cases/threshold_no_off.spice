@@ -3,6 +3,7 @@
 * the margin is the ON side's alone: 1.2 V ln(1.04518), the six-digit light_to at 4.419140625 % ON
 .param t_step = 2m
 .csparam step_at = {t_step}
+.csparam release_at = 0.5m
 .param off_at = 15
 .param on_at = 4.41
 .param light_to = 1

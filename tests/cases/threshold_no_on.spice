@@ -3,6 +3,7 @@
 * a side with no trip bounds nothing, so the margin is the OFF side's alone
 .param t_step = 2m
 .csparam step_at = {t_step}
+.csparam release_at = 0.5m
 .param off_at = 1.73
 .param on_at = 15
 .param light_to = 1

@@ -3,6 +3,7 @@
 * the trip at the 0.9 % floor is a hot pixel: no OFF distance, and no margin
 .param t_step = 2m
 .csparam step_at = {t_step}
+.csparam release_at = 0.5m
 .param off_at = 0.5
 .param on_at = 4.41
 .param light_to = 1

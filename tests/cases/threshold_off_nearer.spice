@@ -1,10 +1,11 @@
 * bisection: OFF at 1.73 %, ON at 4.41 %, the OFF trip nearer the reset level
-* expect: off_pct=1.753125 on_pct=4.419140625 reset_margin_mv=21.036924 off_distance_mv=21.036924 vsf_still_uv=0 vdiff_still_mv=0
+* expect: off_pct=1.753125 on_pct=4.419140625 reset_margin_mv=21.036924 off_distance_mv=21.036924 vsf_still_uv=0 vdiff_still_mv=0 release_shift_mv=-3
 * the search ends on the grid 0.9 + k 9.1/256 %, at the first point above the trip
 * light_to goes through alterparam with six digits (0.982622 at 1.753125 % OFF), which sets the margin
 * a margin taken from the closed reset level (3 mV higher) would read 24.04 mV
 .param t_step = 2m
 .csparam step_at = {t_step}
+.csparam release_at = 0.5m
 .param off_at = 1.73
 .param on_at = 4.41
 .param light_to = 1

@@ -3,6 +3,7 @@
 * The light can only dim, so an ON trial would fail the check that the light follows light_to.
 .param t_step = 2m
 .csparam step_at = {t_step}
+.csparam release_at = 0.5m
 .param off_at = 1.73
 .param on_at = 4.41
 .param light_to = 1

@@ -3,6 +3,7 @@
 * the trip at the 0.9 % floor is a hot pixel: no margin, while the OFF side stands
 .param t_step = 2m
 .csparam step_at = {t_step}
+.csparam release_at = 0.5m
 .param off_at = 1.73
 .param on_at = 0.5
 .param light_to = 1

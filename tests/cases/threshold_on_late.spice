@@ -4,6 +4,7 @@
 * the trip (30 ms ln 2.4), and the trial stops at 20 ms. The margin is the OFF side's alone.
 .param t_step = 2m
 .csparam step_at = {t_step}
+.csparam release_at = 0.5m
 .param off_at = 1.73
 .param on_at = 4.41
 .param light_to = 1

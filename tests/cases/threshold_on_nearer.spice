@@ -5,6 +5,7 @@
 * a margin taken from the closed reset level would read 21.88 mV, the OFF side 31.70 mV
 .param t_step = 2m
 .csparam step_at = {t_step}
+.csparam release_at = 0.5m
 .param off_at = 2.62
 .param on_at = 2.05
 .param light_to = 1

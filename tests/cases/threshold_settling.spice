@@ -5,6 +5,7 @@
 * the release to the step, which moves each trip by 0.011 % and leaves it below the same grid point.
 .param t_step = 2m
 .csparam step_at = {t_step}
+.csparam release_at = 0.5m
 .param off_at = 1.73
 .param on_at = 4.41
 .param light_to = 1

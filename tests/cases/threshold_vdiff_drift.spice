@@ -4,6 +4,7 @@
 * is 24.02 mV: 3 mV is over its tenth, 2.40 mV.
 .param t_step = 2m
 .csparam step_at = {t_step}
+.csparam release_at = 0.5m
 .param off_at = 1.73
 .param on_at = 4.41
 .param light_to = 1

@@ -3,6 +3,7 @@
 * vdiff moves 12 x 20 uV there, under a tenth of the OFF distance, so vsf alone fails
 .param t_step = 2m
 .csparam step_at = {t_step}
+.csparam release_at = 0.5m
 .param off_at = 1.73
 .param on_at = 4.41
 .param light_to = 1
