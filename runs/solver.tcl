@@ -8,7 +8,7 @@
 set jobs [expr {[llength $argv] > 0 ? [lindex $argv 0] : 3}]
 set out build/solver
 set corners {tt ss_cold ff_hot}
-set second ".options klu reltol=5e-5"
+set second ".options klu reltol=1e-5"
 set step 0.05
 
 source [file join [file dirname [info script]] common.tcl]
