@@ -105,3 +105,105 @@ schematic, are in the review table (doc/review.md).
        differencing amplifier adds its own in reset.
      - bandwidth (r5_bandwidth, bandwidth_max), noise (noise_wide, s_noise), startup
        (startup_idle)
+
+Third round: the drawn pixel and its model
+------------------------------------------
+
+After the pixel was drawn and its model built, the netlists, benches, configuration and model were
+read again for benches that do not measure their row, circuit decisions that keep rows open, and
+claims of the model. R17 to R21 and R25 are handled in the work on the solver's figures; R22 to
+R24 belong to the work on row 3 at both corners, and R26 to R29 to the work on the model, and are
+open until then. Figures are from the extracted pixel, from the runs named in the review table
+(doc/review.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 40 28
+
+   * - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R17. vsf, the 15 pA follower's node, carries the 20 C1 units with the kit's 55 mOhm in
+       series; ngspice's rounding there moved vsf after every reset, and OFF at tt read 1.93 %
+       or 1.50 % with the pivoting.
+     - High
+     - The benches hold the simulator's ground at vsf (an E-source in the fixture that carries no
+       current), so vsf sits at 0 V and every net is read against vss. The threshold bench then
+       agrees under the sparse package and KLU at two tolerances. The stimulus comes 7 ms after
+       the release, and the search fails a run in which vsf moves 10 uV, or vdiff a tenth of the
+       OFF distance, in the millisecond before a step. The OFF and ON ratios were placed again on
+       these figures, and the creep comment went with the old ratios.
+     - threshold (r1_off_threshold, r1_on_threshold), ``make solver`` (runs/solver.txt)
+   * - R18. Row 4 at ss, 70 C, 1.08 V was met by a front end that cannot fire there; the leak
+       bench had no positive control.
+     - High
+     - The leak bench steps the light -6 % after its 100 ms of constant light and counts OFF
+       events for 20 ms, judged by an own row (at least 1) at row 4's conditions on every
+       process. The crossed corner ss, 1.08 V, 70 C with the ss Vs stays open until Vs follows
+       temperature.
+     - leak (r4_no_leak_event, leak_control); runs/crossed.txt
+   * - R19. Two planted faults were lost to the benches: the C2 fault pushed ON past the search's
+       ceiling and the missing ON trip voided the OFF figure; the reset-from-request pixel had
+       no operating point.
+     - High
+     - Each side of the threshold search reports on its own (no trip up to 10 % reports the
+       ceiling, a trip at the floor reports 0 % and a margin of -1000 mV). With the clean release
+       edge of R25 the faulted pixel reaches an operating point from the reset that the bench
+       holds at t = 0, with no nodeset.
+     - faults c2_two_units and reset_from_request; threshold cases in tests/cases
+   * - R20. function_tt and drawn_function counted handshakes of either line, so swapped request
+       drivers passed.
+     - Medium
+     - function counts OFF handshakes (the OFF request released while ack is high) and prints
+       the ON requests of the same window, with own rows at most 0 at tt and, on the drawn
+       pixel, at every corner.
+     - function (function_tt, function_polarity, drawn_function, drawn_polarity)
+   * - R21. diffamp_stability stepped vsf from a 1 MOhm, 100 pF bench source, three times the
+       pixel's feedback factor.
+     - Medium
+     - Both loops are stepped alike: a small charge into the floating node through 1 fF, with
+       vsf on the pixel's follower and the extracted wiring in place.
+     - diffamp (diffamp_stability, twin_stability)
+   * - R22. The twin's balance in the layout is accidental: vtw couples 3.46 fF to vfl and
+       2.44 fF to vflt, and the two current sources' centroids lie 4.9 um apart.
+     - High
+     - Not yet taken: equal coupling and interleaved sources with the redrawn array.
+     - drift_hot, drift_row4, vfl_leak (open)
+   * - R23. Row 3 at ff_hot cannot close by device sizing: the twin's leak residual over a 20 ms
+       trial alone exceeds the sigma budget.
+     - High
+     - Not yet taken: larger C1 units with C1/C2 still 20 units, the follower current grown
+       with them.
+     - r3_off_sigma, drift_mismatch (open)
+   * - R24. After a long hold at ff_hot, closing the twin's switch kicks vfl and vsf, and the
+       follower turns the kick into a creep toward OFF.
+     - Medium
+     - Not yet taken: reset_settle after 100 ms of hold, and a slow close of the twin's switch
+       if needed.
+     - reset_settle (open)
+   * - R25. rst_b rose through a current source into a minimum inverter that drove nothing, and
+       the slow crossing stopped ngspice.
+     - High
+     - refr snaps to vss through a regenerative stage (an inverter and a feedback pair enabled by
+       ack_b) when it crosses, so rst_b's current-limited ramp starts at a defined instant; the
+       inverter and the rst port are gone. rst_b ramps at half of i_refr.
+     - every transient bench; r3 (every sample gives a figure)
+   * - R26. The model's leak rate is a two-point slope that holds the reset's recovery.
+     - Medium
+     - Not yet taken: leak from the drift bench's settled 100 ms.
+     - model tests, r7 (open)
+   * - R27. The model's tests and own row miss a factor of 2 in the band and the C2 fault.
+     - Medium
+     - Not yet taken: a timing case, model_theta_off two-sided, the C2 fault against the model.
+     - model tests (open)
+   * - R28. The model cannot serve an array (fixed tick, one parameter file, push-pull outputs).
+     - Medium
+     - Not yet taken: event-driven update, parameters against ln I, per-instance offsets,
+       open-drain requests and an array bench.
+     - array bench (open)
+   * - R29. The model bench's error scan is narrower than the sign-off's, a missing wiring file
+       falls back silently, and the sweep mislabels crashed runs.
+     - Low
+     - Not yet taken.
+     - model bench (open)

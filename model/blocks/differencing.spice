@@ -16,7 +16,8 @@ vack ack_src vss pwl(0 {vdd} 1m {vdd} 1.00001m 0)
 rack ack_src ack 1k
 
 * ground at vsf, as in the benches' fixture, so that ngspice resolves the follower's currents
-eref vss 0 vss vsf 1
+vground ground_at_vsf 0 pwl(0 0 10u 1)
+bground vss 0 v = -v(ground_at_vsf)*v(vsf, vss)
 
 xpr vdd vss pd vpr vb_pr vcas photoreceptor
 xpa vdd vss vpr vpre vs preamp

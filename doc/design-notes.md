@@ -424,6 +424,75 @@ the OFF threshold of the drawn pixel at tt carries this uncertainty of about 0.4
 
 ## Fifth step: figures the solver cannot move
 
+### The follower's node in ngspice
+
+The landed pixel's OFF threshold at tt read 1.93 % with ngspice's default pivoting and 1.50 %
+with pivrel = 1 at the same biases, and KLU stopped on "timestep too small". The cause is the
+follower's output vsf: a 15 pA node of about 0.4 nS that carries the 20 C1 units, each with the
+kit's 55 mOhm in series with its top plate. ngspice solves absolute node voltages, so vsf's row of
+the matrix holds 20 conductances of 18 S beside its own 0.4 nS, and the rounding of those 18 S
+terms leaves an error of about 1e-13 S in what remains. At vsf's 1 V above ground that is about
+0.1 pA, as large as the follower's own imbalance while it charges C1 after a light step, and it
+changes whenever the time step changes. The settings below were tried on the extracted pixel or on
+a small copy of the node (a 15 pA pFET follower into 20 cap_cmim units whose other plates are held
+by a source), with decks run by hand in scratch folders outside the repository.
+
+| setting | small copy: vsf's move in the 2 ms after the operating point | threshold at tt, OFF and ON |
+|---|---|---|
+| default pivoting, reltol 1e-3 to 1e-6, vntol, chgtol, pivtol 1e-20, pivrel 0.01 and 0.1 | -102 uV | 1.93 and 4.92 % (landed) |
+| pivrel = 1 | -100 uV | 1.50 and 5.24 % (landed); 1.65 and 5.20 % with the clean release |
+| KLU | -125 uV | stopped at 3.42 ms (landed); 2.04 and 5.34 % with the clean release |
+| KLU, reltol 3e-4 | | stopped at 4.81 ms with the clean release |
+| abstol 1e-18 | -98 uV | |
+| backward Euler (maxord = 1) | +12 uV | |
+| each C1 unit as a plain capacitor of the same value, as a diagnostic only | 0 | 1.26 and 5.41 % (sparse), 1.22 and 5.45 % (KLU) |
+
+A -1.2 % step at tt shows what the error does to the pixel. The plain capacitors, under four
+settings alike, let vsf rise 772 to 777 uV in 10 ms and vdiff fall 14.8 mV. With the kit's
+cap_cmim, vsf rose 152 uV (KLU), 489 uV (default pivoting), 382 uV (pivrel = 1), 497 uV (backward
+Euler) and 53 uV (backward Euler with KLU). No tolerance, pivoting or matrix package gave the
+circuit's answer, and the plain capacitor is not the kit's device, so it stands in for nothing.
+
+The error scales with vsf's absolute voltage, which is the benches' choice rather than the
+circuit's: in the small copy, the same drift fell from 102 uV to 14 uV with vsf 70 mV below
+ground. The benches therefore hold the simulator's ground at vsf (eref in benches/fixture.spice, an
+E-source whose output is vss and whose input is vsf against vss). It carries no current and moves
+no voltage between two nodes of the circuit, so every node stays where it was against vss, and
+every bench reads its nets against vss. With the ground there, the same -1.2 % step gave vsf a
+rise of 769 to 774 uV under default pivoting, pivrel = 1, KLU and reltol 1e-4, and the threshold at
+tt (release stage prototyped on the extracted netlist, step at 2 ms) read 1.2555 % OFF under
+sparse and KLU at reltol 1e-3 and 1e-4 alike, as the plain-capacitor diagnostic did. The drift
+bench at ff_hot, 1.32 V read 11.87, 11.85 and 11.80 mV at reltol 5e-4, 1e-4 and 1e-5, each in 12
+to 14 s, where it had taken about 25 minutes at 1e-5 and read 3.8 to 6.6 mV with the tolerance.
+
+What remained was the release at ff_hot, which the tolerance still moved (threshold bench at ff_hot,
+first placement of the ratios below, reltol as given):
+
+| setting | OFF | ON | reset margin |
+|---|---|---|---|
+| sparse, 1e-3 | 1.931 % | 5.805 % | 22.33 mV |
+| sparse, 5e-4 | 1.966 % | 5.805 % | 22.87 mV |
+| sparse, 1e-4 | 2.038 % | 5.734 % | 23.65 mV |
+| sparse, 5e-5 | 2.038 % | 5.734 % | 23.65 mV |
+| KLU, 1e-4 | 2.002 % | 5.734 % | 23.54 mV |
+| KLU, 5e-5 | 2.002 % | 5.734 % | 23.60 mV |
+
+The benches run at reltol 1e-4 with the sparse package (signoff/pixel.toml). A maximum step of
+20 us in place of 10 us saved a quarter of the threshold bench's time but moved OFF and ON at tt
+by one search step each, so the step stays at 10 us. `make solver` runs the threshold bench at tt,
+ss_cold and ff_hot again with KLU at reltol 1e-5 and writes the comparison to runs/solver.txt.
+
+### Stillness before the step
+
+With the ground at vsf, the release of the reset switches still kicks vsf, by about 0.3 mV at
+ff_hot, and the 15 pA follower brings it back with a time constant near 1.5 ms, so vdiff climbs
+several mV after the release. vsf moved 10 uV in the millisecond before a step 6 ms after the
+release at ff_hot, and 6 uV in the millisecond before a step 7 ms after it. The stimulus therefore
+comes at 8 ms, 7 ms after the release, in every bench (t_step in the fixture). The threshold
+search prints vsf's and vdiff's largest move over the last millisecond before the step of any
+trial and fails the run above 10 uV or a tenth of the OFF distance; the other step benches print
+the same move and fail above 10 uV at vsf (benches/still.spice).
+
 ### Release from a clean edge
 
 The refractory node refr used to fall at i_refr through the threshold of xi5n, a minimum nFET that

@@ -86,27 +86,34 @@ two more than a 5 x 5 core.
 Each reset switch holds about 6 fC of channel charge while it conducts. The twin's switch was
 meant to cancel the signal's, but the two floating nodes carry very different capacitance (vfl
 has C1 and Cx on it, vflt little more than its input's gate), so each switch's charge splits
-differently between its two sides when it opens fast. With rst_b driven by a minimum inverter,
-an edge of about 1 us at ff_hot, vdiff settled above its held level (toward ON) by the amounts
-in the first column below. At ff_hot that was most of the OFF distance, and it grew with the
-supply, so OFF read 2.11 % at 1.32 V and less at 1.08 V.
+differently between its two sides when it opens fast. The switches therefore open slowly, so that
+each amplifier is still in its reset loop and takes most of the channel charge back.
 
-rst_b now has no pull-up transistor of its own. A pFET current source (xslow in cmp_aer),
-mirrored from a copy of the refractory source, charges the switches' gates at i_refr, so they
-open over 3 to 10 us. While they open that slowly, each amplifier is still in its reset loop and
-takes the channel charge back. The pull-down is still a minimum nFET, so the switches close at
-once and the reset settles as fast as before.
+rst_b has no pull-up gate of its own. When ack falls, the refractory node refr ramps down at
+i_refr until it crosses the inverter xrelp/xreln, whose output pulls refr to vss through
+xsnap at once; xi5n then lets go of rst_b at that instant, and a pFET current source (xslow,
+mirrored from a copy of the refractory source at half its current) charges the switches' gates,
+so they open over tens of us. The pull-down is a minimum nFET, so the switches close at once and
+the reset settles as fast as before.
 
-| condition | fast edge (mV) | slow edge (mV) |
+What the release still leaves reaches vsf as well as vdiff: the charge lifts vfl for a few us,
+vsf follows it through C1, and the 15 pA follower brings vsf back over several ms, which carries
+vdiff back toward ON. The table gives the settled level at the step, 7 ms after the release,
+minus the level that the closed switch held, on the extracted pixel with nominal devices at
+20 pA, from `make solver` (runs/solver.txt): the threshold bench under the benches' setting and
+under KLU at a tenth of its reltol.
+
+| corner | benches' setting (mV) | KLU, reltol 1e-5 (mV) |
 |---|---|---|
-| tt, 25 C, 1.2 V | +4.9 | -0.1 |
-| ss_cold, 0 C, 1.08 V | +1.7 | +0.4 |
-| ff_hot, 70 C, 1.08 V | +11.8 | +1.0 |
-| ff_hot, 70 C, 1.32 V | +16.6 | +1.5 |
+| tt, 25 C, 1.2 V | -4.09 | -4.08 |
+| ss_cold, 0 C, 1.08 V | -3.89 | -3.88 |
+| ff_hot, 70 C, 1.32 V | -12.01 | -12.06 |
 
-The figures are the settled level 1.9 ms after the release minus the held level, from a nominal
-probe of the pixel with constant 20 pA. The OFF and ON currents were then set again for each
-corner (benches/operating_point.spice).
+The level is lower than the held one, toward OFF, and most at ff_hot, where the switches'
+channel charge is largest against the amplifiers' current. The OFF and ON ratios are placed per
+corner on the settled level (benches/operating_point.spice). The schematic figures that stood
+here before, within 1.5 mV of the held level, came from decks whose ground was at vss, where
+ngspice's rounding on vsf moved the level by as much (doc/design-notes.md, "Fifth step").
 
 ## Mismatch
 
