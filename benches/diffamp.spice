@@ -16,6 +16,7 @@ vkickt kickt vss pwl(0 0 5m 0 5.00001m 0.5)
 ckickt kickt xdut.xda_vflt 1f
 
 .control
+.include ground.spice
 save v(vdd_v) v(nreq_on_v) v(nreq_off_v) v(xdut.vdiff) v(xdut.xda_vtw) v(vss)
 tran 0.2u 6m 0 1u
 let half = v(vdd_v)/2

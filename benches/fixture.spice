@@ -32,16 +32,15 @@ rack ack_src ack 1k
 
 xdut vdd vss pd vb_pr vcas vs vb_sf vb_diff vcasp vb_on vb_off vb_refr ack nreq_on nreq_off pixel
 
-* Ground at vsf. ngspice solves absolute node voltages, and vsf, the follower's 2.6 GOhm node,
+* Ground near vsf. ngspice solves absolute node voltages, and vsf, the follower's 2.6 GOhm node,
 * carries the 20 C1 units, each with the kit's 55 mOhm in series: with vsf 1 V above ground the
 * rounding of those 18 S terms is a few tenths of a pA, as large as the follower's own currents.
-* bground holds vsf at the simulator's 0 V by moving vss, without loading vsf, so every bench reads
-* its nets against vss. It carries no current: nothing of the circuit returns to node 0. The
-* operating point is solved with vss at 0 V, because an operating point with vsf held failed for
-* some mismatch samples; bground moves the ground to vsf over the first 10 us of a transient, well
-* inside the reset that the bench holds to t_hold.
-vground ground_at_vsf 0 pwl(0 0 10u 1)
-bground vss 0 v = -v(ground_at_vsf)*v(xdut.vsf, vss)
+* vss therefore sits v_ref below the simulator's ground: the corner's nominal level of vsf at
+* 20 pA (benches/operating_point.spice), which every transient bench then replaces by vsf's level
+* from its own operating point (benches/ground.spice), so that vsf sits within a fraction of a mV
+* of 0 V. The source moves only the simulator's ground: nothing of the circuit returns to node 0,
+* and every bench reads its nets against vss.
+vground vss 0 {-v_ref}
 
 * the nets that the benches watch, against vss
 bvdd_v vdd_v 0 v = v(vdd, vss)
