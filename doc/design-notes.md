@@ -455,18 +455,32 @@ circuit's answer, and the plain capacitor is not the kit's device, so it stands 
 
 The error scales with vsf's absolute voltage, which is the benches' choice rather than the
 circuit's: in the small copy, the same drift fell from 102 uV to 14 uV with vsf 70 mV below
-ground. The benches therefore hold the simulator's ground at vsf (eref in benches/fixture.spice, an
-E-source whose output is vss and whose input is vsf against vss). It carries no current and moves
-no voltage between two nodes of the circuit, so every node stays where it was against vss, and
-every bench reads its nets against vss. With the ground there, the same -1.2 % step gave vsf a
-rise of 769 to 774 uV under default pivoting, pivrel = 1, KLU and reltol 1e-4, and the threshold at
-tt (release stage prototyped on the extracted netlist, step at 2 ms) read 1.2555 % OFF under
-sparse and KLU at reltol 1e-3 and 1e-4 alike, as the plain-capacitor diagnostic did. The drift
-bench at ff_hot, 1.32 V read 11.87, 11.85 and 11.80 mV at reltol 5e-4, 1e-4 and 1e-5, each in 12
-to 14 s, where it had taken about 25 minutes at 1e-5 and read 3.8 to 6.6 mV with the tolerance.
+ground. A first version of the benches held the simulator's ground at vsf with an E-source (output
+vss, input vsf against vss). With it the same -1.2 % step gave vsf a rise of 769 to 774 uV under
+default pivoting, pivrel = 1, KLU and reltol 1e-4, and the threshold at tt (release stage
+prototyped on the extracted netlist, step at 2 ms) read 1.2555 % OFF under sparse and KLU at
+reltol 1e-3 and 1e-4 alike, as the plain-capacitor diagnostic did. The drift bench at ff_hot,
+1.32 V read 11.87, 11.85 and 11.80 mV at reltol 5e-4, 1e-4 and 1e-5, each in 12 to 14 s, where it
+had taken about 25 minutes at 1e-5 and read 3.8 to 6.6 mV with the tolerance. But the operating
+point with vsf held failed for mismatch sample 19 at ss_cold, and moving the ground to vsf only
+after an operating point with vss at ground left the operating point's own error on vsf still
+relaxing when the reset opened, which moved OFF at tt by four search steps (2.29 against 2.14 %).
 
-What remained was the release at ff_hot, which the tolerance still moved (threshold bench at ff_hot,
-first placement of the ratios below, reltol as given):
+The benches now put vss v_ref below the simulator's ground, with v_ref first the corner's nominal
+level of vsf at 20 pA and then, before the first transient, vsf's level from the run's own
+operating point (benches/ground.spice). vsf then sits within a fraction of a millivolt of 0 V in
+every transient that counts, for every corner, light level and mismatch sample, and sample 19
+reaches its operating point. The source moves only the simulator's ground: nothing of the circuit
+returns to node 0, so every node stays where it was against vss, and every bench reads its nets
+against vss. KLU could not solve the operating point with vss held by a source (a singular matrix
+at the internal gate node of the input pFET), and a reltol under 1e-4 stopped the second
+operating point, so the second setting that confirms the threshold is a truncation-error tolerance
+seven times tighter (trtol = 1 against ngspice's 7). The E-source runs above, with KLU at reltol
+1e-5 as their second setting, gave the same thresholds at tt and ss_cold to the last digit and
+within one search step at ff_hot.
+
+What remained was the release at ff_hot, which the tolerance still moved (threshold bench at ff_hot
+with the E-source ground, the ratios as placed below, reltol as given):
 
 | setting | OFF | ON | reset margin |
 |---|---|---|---|
@@ -480,7 +494,7 @@ first placement of the ratios below, reltol as given):
 The benches run at reltol 1e-4 with the sparse package (signoff/pixel.toml). A maximum step of
 20 us in place of 10 us saved a quarter of the threshold bench's time but moved OFF and ON at tt
 by one search step each, so the step stays at 10 us. `make solver` runs the threshold bench at tt,
-ss_cold and ff_hot again with KLU at reltol 1e-5 and writes the comparison to runs/solver.txt.
+ss_cold and ff_hot again with trtol = 1 and writes the comparison to runs/solver.txt.
 
 ### Stillness before the step
 
