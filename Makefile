@@ -62,8 +62,8 @@ datasheet:
 # sweeps for the datasheet, outside CI; results in runs/, plots in doc/
 SWEEP_JOBS ?= 3
 
-# the threshold bench at the three corners under a second solver setting, the trapezoidal rule at
-# half the benches' reltol; the comparison in runs/solver.txt
+# the threshold bench at the three corners under a second solver setting, the trapezoidal rule in
+# place of Gear's; the comparison in runs/solver.txt
 solver: netlists extracted
 	tclsh runs/solver.tcl $(SWEEP_JOBS)
 

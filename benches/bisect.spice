@@ -90,12 +90,19 @@ while bisect_side lt bisect_last
       let bisect_shift = trial_vdiff[trial_step] - trial_vdiff[trial_held]
     end
 
-    * handshake: 200 us to acknowledge and release the request, for the reset margin, which the
-    * OFF side alone does not give
+    * The trip level is vdiff where the line first crosses half the supply, where the bench
+    * acknowledges it: a slow comparator near its threshold can be reset before the line reaches
+    * the stop's 0.5 V, and vdiff there is already on its way back.
     if bisect_fired
-      let bisect_v_trip = trial_vdiff[bisect_n-1]
+      let trial_index = vector(bisect_n)
+      let trial_below = v($line) lt v(vdd_v)/2
+      let trial_at = vecmin(trial_index*trial_below + bisect_n*(1 - trial_below))
+      let bisect_v_trip = trial_vdiff[trial_at]
       let bisect_v_reset = trial_vdiff[trial_step]
     end
+
+    * handshake: 200 us to acknowledge and release the request, for the reset margin, which the
+    * OFF side alone does not give
     if bisect_fired and (bisect_last gt 1)
       delete all
       let bisect_t_done = bisect_t_request + 200u

@@ -473,11 +473,16 @@ every transient that counts, for every corner, light level and mismatch sample, 
 reaches its operating point. The source moves only the simulator's ground: nothing of the circuit
 returns to node 0, so every node stays where it was against vss, and every bench reads its nets
 against vss. KLU could not solve the operating point with vss held by a source (a singular matrix
-at the internal gate node of the input pFET), and a reltol under 1e-4 stopped the second
-operating point, so the second setting that confirms the threshold is a truncation-error tolerance
-seven times tighter (trtol = 1 against ngspice's 7). The E-source runs above, with KLU at reltol
-1e-5 as their second setting, gave the same thresholds at tt and ss_cold to the last digit and
-within one search step at ff_hot.
+at the internal gate node of the input pFET), pivrel = 1 and reltol 3e-5 stopped the second
+operating point, and a truncation-error tolerance seven times tighter (trtol = 1) changed no digit,
+because the steps are held by the 10 us limit rather than by the truncation error. The second
+setting that confirms the threshold is therefore the trapezoidal rule in place of Gear's. With it
+at reltol 5e-5 as well, the threshold at tt and ss_cold agreed within one search step (OFF 2.109
+and 2.038 % against 2.144 and 2.002 %, ON alike), but the operating point at ff_hot stopped. The E-source runs above, with KLU at reltol 1e-5 as their second setting,
+gave the same thresholds at tt and ss_cold to the last digit and within one search step at
+ff_hot. The acknowledge's bridges first read vss-relative copies of the request lines made by
+B-sources; with them a trial at tt stopped on "timestep too small" as the OFF request was
+released, so the bridges read the lines themselves, their levels moved by v_ref.
 
 What remained was the release at ff_hot, which the tolerance still moved (threshold bench at ff_hot
 with the E-source ground, the ratios as placed below, reltol as given):
@@ -494,7 +499,7 @@ with the E-source ground, the ratios as placed below, reltol as given):
 The benches run at reltol 1e-4 with the sparse package (signoff/pixel.toml). A maximum step of
 20 us in place of 10 us saved a quarter of the threshold bench's time but moved OFF and ON at tt
 by one search step each, so the step stays at 10 us. `make solver` runs the threshold bench at tt,
-ss_cold and ff_hot again with trtol = 1 and writes the comparison to runs/solver.txt.
+ss_cold and ff_hot again with the trapezoidal rule and writes the comparison to runs/solver.txt.
 
 ### Stillness before the step
 
@@ -518,42 +523,23 @@ rst from rst_b for a port that reached no device. In cmp_aer now:
   with xsnapen (0.15/0.13 um each) pulls refr to vss once rel rises. xsnapen's gate is ack_b, so
   the feedback is off while xpu charges refr. refr falls from the inverter's trip to vss in under
   a nanosecond, and xi5n turns off at that instant.
-- xi6p, xi6n and the rst port are gone from cmp_aer and diffamp; reset_settle takes the closing
-  instant from rst_b falling through half the supply, and the differencing block run takes the
-  release from rst_b rising through it.
+- xi6p, xi6n and the rst port are gone from cmp_aer and diffamp; the differencing block run of the
+  model takes the release from rst_b rising through half the supply, and reset_settle reads the
+  held level 1 us before rel rises.
 - The logic block gains two rows (the inverter, and the series pair side by side with fbm on
   metal1 below them) and loses the xi6 row; it spans y 2.0 to 32.5 um (30.7 um before).
 
-Without the inverter's gates and 3 fF of wiring up to its row, rst_b rose through the switches'
-turn-off at 0.19 V/us at ff_hot instead of 0.13 V/us. The switches then left vdiff 28 mV under
-its reset level instead of 23 mV, less than 2 mV above the OFF trip: at ff_hot a -6 % step gave
-13 handshakes instead of 6, and a -1 % step at 200 pA fired (row 2). xpslow is now twice xslow's width, so rst_b ramps at i_refr/2 (0.10 V/us at ff_hot) and
-the release leaves vdiff 19 mV low. A 4 fF nFET gate on rst_b slowed the ramp as much but left
-25 mV, because its capacitance sets in only above its threshold; both were tried on the extracted
-netlist edited by hand.
+Without the inverter's gates and 3 fF of wiring, rst_b rose through the switches' turn-off faster
+(0.19 V/us at ff_hot against 0.13 V/us), and the switches left more charge on the floating
+nodes. xpslow is now twice xslow's width, so rst_b ramps at i_refr/2 (0.10 V/us at ff_hot). A 4 fF
+nFET gate on rst_b slowed the ramp as much but left more of the charge, because its capacitance
+sets in only above its threshold. These comparisons were made with the benches' ground still at
+vss, on the extracted netlist edited by hand, so they rank the choices but give no figure; the
+release's settled shift on the present benches is in doc/leakage.md ("Release of the switches").
 
 The refr edge couples into rst_b (it dips to -8 mV) and through the closed switches into vdiff,
-which moves about 1 mV for under a microsecond just before the release. reset_settle counts that
-dip: vdiff stays within 1 mV of its held level from 12 us after the switch closes until the edge,
-but the figure reads 34.4 us.
+which moves about 1 mV for under a microsecond just before the release. reset_settle first counted
+that dip as the end of its settling; it now reads the held level 1 us before rel rises.
 
-Figures on the extracted pixel with nominal devices, each from `signoff sim signoff/pixel.toml
-BENCH --corner C --samples 0`: the pixel before the change, with the new stage and xslow at
-i_refr, and as it is now:
-
-| bench, corner | before | stage, i_refr | stage, i_refr/2 |
-|---|---|---|---|
-| function, tt: handshakes | 4 | 4 | 3 |
-| function, ff_hot: handshakes | 6 | 13 | 4 |
-| steps, ff_hot, 200 pA: events of a -1 % step | 0 | 1 | 0 |
-| threshold, tt: OFF and ON | 1.93 and 4.92 % | 1.75 and 5.06 % | 2.22 and 4.60 % |
-| reset_settle, tt: settle_us | 9.19 | 12.26 | 34.4 |
-
-With i_refr/2 the steps bench meets every row 2 figure at tt, ss_cold and ff_hot, ramp at tt gives
-one OFF event and startup at tt no request, and none of these runs stopped on the solver. The
-threshold search at ss_cold still stops on "timestep too small" in one trial, at an OFF request
-rather than at a release; it stopped in another trial before the change, and with ngspice's KLU
-solver it finishes (OFF 2.71 %, ON 5.41 %).
-
-`signoff run signoff/pixel_drawn.toml` passes: DRC, LVS, the function bench on Magic's netlist
-(3, 2 and 3 handshakes at tt, ss_cold and ff_hot) and the c1_unit_open fault.
+`signoff run signoff/pixel_drawn.toml` passes with the new logic: DRC, LVS, the function bench on
+Magic's netlist and the c1_unit_open fault.
