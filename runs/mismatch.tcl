@@ -64,6 +64,7 @@ proc sample_result {log} {
     }
     if {$cause ne ""} { return [list none $cause] }
     if {$off eq ""} { return [list none "no off_pct printed"] }
+    if {$off == 0} { return [list none "OFF request at the search's 0.9 % floor (printed as 0)"] }
     return [list value [format %.3f $off]]
 }
 
@@ -99,7 +100,7 @@ foreach case $cases {
             lappend values $text
         } elseif {[string match "*timestep too small*" $text]} {
             incr stopped
-        } elseif {[string match "*bottom of the search*" $text]} {
+        } elseif {[string match "*0.9 % floor*" $text]} {
             incr floor
         } else {
             incr other
@@ -122,8 +123,8 @@ foreach case $cases {
     set missing {}
     if {$stopped} { lappend missing "$stopped stopped" }
     if {$floor} {
-        lassign [stats [concat $values [lrepeat $floor 0.9]]] floor_mean floor_sigma
-        lappend missing [format "%d fired at the search's 0.9 %% floor, so below it (with those at 0.9 %%, sigma %.3f %%, a lower bound)" \
+        lassign [stats [concat $values [lrepeat $floor 0]]] floor_mean floor_sigma
+        lappend missing [format "%d fired at the search's 0.9 %% floor, so below it (with those at 0 %%, as the bench prints them, sigma %.3f %%)" \
                              $floor $floor_sigma]
     }
     if {$other} { lappend missing "$other for other reasons" }
