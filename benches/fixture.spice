@@ -1,12 +1,12 @@
 * Bench around one pixel: photodiode, acknowledge and the simulator's ground
 .include array.spice
 
-.param t_hold = 1m
+* The reset is held 4 ms, for the operating point's own error on vsf (below) to die away, and the
+* stimulus comes 7 ms after the release: at ff_hot the release kicks vsf by about 0.3 mV, and the
+* 15 pA follower takes that long to bring vsf within 10 uV per millisecond of its level.
+.param t_hold = 4m
 .csparam release_at = {t_hold}
-
-* The stimulus comes 7 ms after the release. At ff_hot the release kicks vsf by about 0.3 mV, and
-* the 15 pA follower takes that long to bring vsf within 10 uV per millisecond of its level.
-.param t_step = 8m
+.param t_step = 11m
 .csparam step_at = {t_step}
 
 * photodiode: light is the bench's relative intensity, 1 = iph
@@ -15,32 +15,32 @@ bdark pd vss i = 1f*pwr(2, (temper - 25)/8)
 cpd pd vss 100f
 
 * acknowledge: high 2 us after either request falls, low 2 us after both are released,
-* and held high from t = 0 to t_hold so that every window starts from a reset; the bridges'
-* levels sit v_ref below the simulator's ground, as vss does
+* and held high from t = 0 to t_hold so that every window starts from a reset; the bridges
+* read and drive against vss
 vhold hold vss pwl(0 {vdd} {t_hold} {vdd} {t_hold + 10n} 0)
-aseen [nreq_on nreq_off hold] [d_on d_off d_hold] seen
-.model seen adc_bridge(in_low={0.5*vdd - v_ref} in_high={0.5*vdd - v_ref})
+aseen [%vd(nreq_on vss) %vd(nreq_off vss) %vd(hold vss)] [d_on d_off d_hold] seen
+.model seen adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 aidle [d_on d_off] d_idle idle
 .model idle d_and(rise_delay=1n fall_delay=1n)
 await d_idle d_busy await
 .model await d_inverter(rise_delay=2u fall_delay=2u)
 agrant [d_busy d_hold] d_ack grant
 .model grant d_or(rise_delay=1n fall_delay=1n)
-adrive [d_ack] [ack_src] drive
-.model drive dac_bridge(out_low={-v_ref} out_high={vdd - v_ref} t_rise=10n t_fall=10n)
+adrive [d_ack] [%vd(ack_src vss)] drive
+.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
 rack ack_src ack 1k
 
 xdut vdd vss pd vb_pr vcas vs vb_sf vb_diff vcasp vb_on vb_off vb_refr ack nreq_on nreq_off pixel
 
-* Ground near vsf. ngspice solves absolute node voltages, and vsf, the follower's 2.6 GOhm node,
+* Ground at vsf. ngspice solves absolute node voltages, and vsf, the follower's 2.6 GOhm node,
 * carries the 20 C1 units, each with the kit's 55 mOhm in series: with vsf 1 V above ground the
 * rounding of those 18 S terms is a few tenths of a pA, as large as the follower's own currents.
-* vss therefore sits v_ref below the simulator's ground: the corner's nominal level of vsf at
-* 20 pA (benches/operating_point.spice), which every transient bench then replaces by vsf's level
-* from its own operating point (benches/ground.spice), so that vsf sits within a fraction of a mV
-* of 0 V. The source moves only the simulator's ground: nothing of the circuit returns to node 0,
-* and every bench reads its nets against vss.
-vground vss 0 {-v_ref}
+* bground therefore moves vss down until vsf sits at the simulator's 0 V, without loading vsf,
+* and every bench reads its nets against vss. It carries no current: nothing of the circuit
+* returns to node 0. The operating point is solved with vss at 0 V, where it converges for every
+* mismatch sample, and bground moves the ground over the first 10 us of a transient.
+vramp ground_at_vsf 0 pwl(0 0 10u 1)
+bground vss 0 v = -v(ground_at_vsf)*v(xdut.vsf, vss)
 
 * the nets that the benches watch, against vss
 bvdd_v vdd_v 0 v = v(vdd, vss)

@@ -29,6 +29,3 @@
 * At 20 pA: about 2.4 nA at tt, 70 pA at ss_cold (headroom) and 34 nA at ff_hot (49 nA at 1.32 V),
 * where the wide diodes need the current to stay saturated.
 .param v_s = {corner_id == 1 ? 0.51 : corner_id == 2 ? 0.26 : 0.34}
-
-* vsf's level at 20 pA, where the benches put the simulator's ground (benches/fixture.spice)
-.param v_ref = {corner_id == 1 ? 0.953 : corner_id == 2 ? 1.061 : 1.017}

@@ -5,10 +5,9 @@
 vlight light 0 dc 1
 
 .control
-.include ground.spice
 save v(vdd_v) v(ack_v) v(nreq_on_v) v(nreq_off_v) i(vdd)
 tran 1u 10m 0 20u
-let win_from = 1m
+let win_from = release_at
 let win_to = 10m
 .include events.spice
 meas tran i_supply avg i(vdd) from=5m to=10m

@@ -25,7 +25,7 @@ The cell is 44.74 x 45 um (1983 um2 drawn) and uses sg13_lv MOS devices and cap_
 | vb_sf | bias | follower current (15 pA), which sets the front end's single pole near 100 Hz |
 | vb_diff | bias | differencing-amplifier current (self-cascoded nFET master) |
 | vcasp | bias | gate of the amplifier's input cascodes |
-| vb_on, vb_off | bias | comparator currents, I_on = I_diff/6 and I_off = 1.88 I_diff (1.98 at ff_hot) |
+| vb_on, vb_off | bias | comparator currents, I_on below and I_off above I_diff (ratios per corner below) |
 | vb_refr | bias | refractory current |
 | ack | in | acknowledge, active high; the pixel is held in reset while ack is high |
 | nreq_on, nreq_off | out | requests, open drain, active low; a column pull-up of about 100 nA is expected |
@@ -52,7 +52,7 @@ characterised with these values (benches/operating_point.spice):
 | I_cas (cascode master) | 2 nA | 0.5 nA | 60 nA |
 | I_sf (follower) | 15 pA | 15 pA | 15 pA |
 | I_diff (differencing amplifier) | 4 nA | 4 nA | 8 nA |
-| I_on / I_off | I_diff/6 and 1.88 I_diff | I_diff/6 and 1.88 I_diff | I_diff/6 and 1.98 I_diff |
+| I_on / I_off | I_diff/4.6 and 2.16 I_diff | I_diff/4.4 and 2.00 I_diff | I_diff/4.4 and 2.07 I_diff |
 | I_refr | 0.5 nA | 0.5 nA | 1.25 nA |
 | Vs | 0.34 V | 0.51 V | 0.26 V |
 
