@@ -462,27 +462,40 @@ prototyped on the extracted netlist, step at 2 ms) read 1.2555 % OFF under spars
 reltol 1e-3 and 1e-4 alike, as the plain-capacitor diagnostic did. The drift bench at ff_hot,
 1.32 V read 11.87, 11.85 and 11.80 mV at reltol 5e-4, 1e-4 and 1e-5, each in 12 to 14 s, where it
 had taken about 25 minutes at 1e-5 and read 3.8 to 6.6 mV with the tolerance. But the operating
-point with vsf held failed for mismatch sample 19 at ss_cold, and moving the ground to vsf only
-after an operating point with vss at ground left the operating point's own error on vsf still
-relaxing when the reset opened, which moved OFF at tt by four search steps (2.29 against 2.14 %).
+point with vsf held failed for some mismatch samples.
 
-The benches now put vss v_ref below the simulator's ground, with v_ref first the corner's nominal
-level of vsf at 20 pA and then, before the first transient, vsf's level from the run's own
-operating point (benches/ground.spice). vsf then sits within a fraction of a millivolt of 0 V in
-every transient that counts, for every corner, light level and mismatch sample, and sample 19
-reaches its operating point. The source moves only the simulator's ground: nothing of the circuit
-returns to node 0, so every node stays where it was against vss, and every bench reads its nets
-against vss. KLU could not solve the operating point with vss held by a source (a singular matrix
-at the internal gate node of the input pFET), pivrel = 1 and reltol 3e-5 stopped the second
-operating point, and a truncation-error tolerance seven times tighter (trtol = 1) changed no digit,
-because the steps are held by the 10 us limit rather than by the truncation error. The second
-setting that confirms the threshold is therefore the trapezoidal rule in place of Gear's. With it
-at reltol 5e-5 as well, the threshold at tt and ss_cold agreed within one search step (OFF 2.109
-and 2.038 % against 2.144 and 2.002 %, ON alike), but the operating point at ff_hot stopped. The E-source runs above, with KLU at reltol 1e-5 as their second setting,
-gave the same thresholds at tt and ss_cold to the last digit and within one search step at
-ff_hot. The acknowledge's bridges first read vss-relative copies of the request lines made by
-B-sources; with them a trial at tt stopped on "timestep too small" as the OFF request was
-released, so the bridges read the lines themselves, their levels moved by v_ref.
+Four ways of placing the ground were tried on the operating point of the 30 mismatch samples at
+ss_cold (row 3's conditions), each an operating point alone:
+
+| ground | operating points that failed |
+|---|---|
+| vss at 0 V | 0 of 30 |
+| vss held below 0 V by the corner's nominal level of vsf | 1 of 30 |
+| as above, then moved by vsf's level from that operating point, and solved again | 8 of 30 |
+| vsf held at 0 V by the E-source | 2 of 30 |
+
+Which samples fail depends on the shift in no orderly way (sample 16 reached its operating point
+with vss at -0.953 V and -0.95 V, and not at -0.928 V or -0.9 V), and neither iteration limits,
+gmin and source steps nor vntol changed that. The benches therefore solve the operating point
+with vss at 0 V, and bground moves the ground to vsf over the first 10 us of the transient
+(benches/fixture.spice). That operating point carries ngspice's error on vsf, up to about 0.3 mV,
+which relaxes through the follower with a time constant near 1.2 ms once the ground has moved.
+With the reset released at 1 ms, the rest of it moved vdiff after the release and OFF at tt by
+four search steps (2.29 against 2.14 %), so the bench now holds the reset for 4 ms (t_hold) and
+steps the light 7 ms after the release (t_step, 11 ms).
+
+KLU could not solve the operating point with vss held by a source (a singular matrix at the
+internal gate node of the input pFET), pivrel = 1 and reltol 3e-5 stopped the operating point in
+the shifted frame, and a truncation-error tolerance seven times tighter changed no digit, because
+ngspice already reduces trtol to 1 for the XSPICE bridges and the steps are held by the 10 us
+limit. The second setting that confirms the threshold is therefore the trapezoidal rule in place of
+Gear's. With it at reltol 5e-5 as well, the threshold at tt and ss_cold agreed within one search
+step (OFF 2.109 and 2.038 % against 2.144 and 2.002 %, ON alike), but the operating point at
+ff_hot stopped. The E-source runs above, with KLU at reltol 1e-5 as their second setting, gave the
+same thresholds at tt and ss_cold to the last digit and within one search step at ff_hot. The
+acknowledge's bridges first read vss-relative copies of the request lines made by B-sources; with
+them a trial at tt stopped on "timestep too small" as the OFF request was released, so the
+bridges read the lines against vss through XSPICE's differential ports.
 
 What remained was the release at ff_hot, which the tolerance still moved (threshold bench at ff_hot
 with the E-source ground, the ratios as placed below, reltol as given):
@@ -507,7 +520,7 @@ With the ground at vsf, the release of the reset switches still kicks vsf, by ab
 ff_hot, and the 15 pA follower brings it back with a time constant near 1.5 ms, so vdiff climbs
 several mV after the release. vsf moved 10 uV in the millisecond before a step 6 ms after the
 release at ff_hot, and 6 uV in the millisecond before a step 7 ms after it. The stimulus therefore
-comes at 8 ms, 7 ms after the release, in every bench (t_step in the fixture). The threshold
+comes 7 ms after the release in every bench (t_step in the fixture). The threshold
 search prints vsf's and vdiff's largest move over the last millisecond before the step of any
 trial and fails the run above 10 uV or a tenth of the OFF distance; the other step benches print
 the same move and fail above 10 uV at vsf (benches/still.spice).
