@@ -15,10 +15,14 @@ bdark pd vss i = 1f*pwr(2, (temper - 25)/8)
 cpd pd vss 100f
 
 * acknowledge: high 2 us after either request falls, low 2 us after both are released,
-* and held high from t = 0 to t_hold so that every window starts from a reset; the bridges
-* read and drive against vss
+* and held high from t = 0 to t_hold so that every window starts from a reset. The bridges see
+* and drive the lines against vss through linear copies; with XSPICE's differential ports, or
+* with behavioural sources in their place, some trials stopped on "timestep too small" at an edge.
 vhold hold vss pwl(0 {vdd} {t_hold} {vdd} {t_hold + 10n} 0)
-aseen [%vd(nreq_on vss) %vd(nreq_off vss) %vd(hold vss)] [d_on d_off d_hold] seen
+eon_seen on_seen 0 nreq_on vss 1
+eoff_seen off_seen 0 nreq_off vss 1
+ehold_seen hold_seen 0 hold vss 1
+aseen [on_seen off_seen hold_seen] [d_on d_off d_hold] seen
 .model seen adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd})
 aidle [d_on d_off] d_idle idle
 .model idle d_and(rise_delay=1n fall_delay=1n)
@@ -26,8 +30,9 @@ await d_idle d_busy await
 .model await d_inverter(rise_delay=2u fall_delay=2u)
 agrant [d_busy d_hold] d_ack grant
 .model grant d_or(rise_delay=1n fall_delay=1n)
-adrive [d_ack] [%vd(ack_src vss)] drive
+adrive [d_ack] [ack_drive] drive
 .model drive dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
+eack ack_src vss ack_drive 0 1
 rack ack_src ack 1k
 
 xdut vdd vss pd vb_pr vcas vs vb_sf vb_diff vcasp vb_on vb_off vb_refr ack nreq_on nreq_off pixel
@@ -43,7 +48,7 @@ vramp ground_at_vsf 0 pwl(0 0 10u 1)
 bground vss 0 v = -v(ground_at_vsf)*v(xdut.vsf, vss)
 
 * the nets that the benches watch, against vss
-bvdd_v vdd_v 0 v = v(vdd, vss)
-back_v ack_v 0 v = v(ack, vss)
-bon_v nreq_on_v 0 v = v(nreq_on, vss)
-boff_v nreq_off_v 0 v = v(nreq_off, vss)
+evdd_v vdd_v 0 vdd vss 1
+eack_v ack_v 0 ack vss 1
+eon_v nreq_on_v 0 nreq_on vss 1
+eoff_v nreq_off_v 0 nreq_off vss 1

@@ -58,17 +58,18 @@ characterised with these values (benches/operating_point.spice):
 
 One Vs serves more than two decades of photocurrent. We ran row 2's four steps (-6 %, +10 %, +1 %
 and -1 %, 20 ms each) on the extracted layout at each corner with that corner's Vs, from 2 pA to
-2 nA (`make window`, 2026-12-20, runs/window.txt). Row 2 holds from 3 pA to at least 2 nA at tt,
+2 nA (`make window`, 2026-12-20, runs/window.txt). Row 2 held from 3 pA to at least 2 nA at tt,
 from 3 pA to 1.5 nA at ss_cold and from 7 pA to at least 2 nA at ff_hot (2 nA is the top of the
-sweep). At both ends the +10 % step is the one that fails. Four points have no figure because a
-transient stopped on "timestep too small" (tt at 2 and 50 pA, ss_cold at 5 and 50 pA); their
-neighbours hold. Outside the window the controller that is planned for the array must move Vs.
+sweep). At both ends the +10 % step is the one that failed. That sweep was made with the benches'
+ground still at vss and with the earlier comparator ratios and reset release, so its figures carry
+ngspice's error on vsf (design notes, "Fifth step") and have not been rerun; the sign-off's row 2
+at 20 and 200 pA is on the present benches. Outside the window the controller that is planned for
+the array must move Vs.
 
 After power-up, ack must be held high until the follower has recharged C1, or the first release
-fires. On the extracted layout the shortest hold with no request in the following 10 ms is 35 ms
-at tt, 30 ms at ss_cold and 35 ms at ff_hot, the worse of 20 pA and the corner's lowest working
-photocurrent (`make por`, 2026-12-20, runs/por.txt). A 5 ms hold still gives 7 requests at ff_hot.
-We recommend a power-on reset of 50 ms; the sign-off's start-up bench holds ack for 60 ms.
+fires. With the earlier benches the shortest hold with no request in the following 10 ms was 35 ms
+at tt, 30 ms at ss_cold and 35 ms at ff_hot (`make por`, 2026-12-20, runs/por.txt, not rerun). We
+recommend a power-on reset of 50 ms; the sign-off's start-up bench holds ack for 60 ms.
 
 ## Characteristics
 
