@@ -16,6 +16,7 @@ vkickt kickt vss pwl(0 0 {t_step + 1m} 0 {t_step + 1m + 10n} 0.5)
 ckickt kickt xdut.xda_vflt 1f
 
 .control
+.include ground.spice
 save v(vdd_v) v(nreq_on_v) v(nreq_off_v) v(xdut.vdiff) v(xdut.xda_vtw) v(vss)
 let t_run = step_at + 2m
 tran 0.2u $&t_run 0 1u

@@ -11,6 +11,7 @@ vlight light 0 dc 1
 but ut 0 v = 8.617e-5*(temper + 273.15)
 
 .control
+.include ground.spice
 .include drift_window.spice
 .endc
 .end

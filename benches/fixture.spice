@@ -14,10 +14,10 @@ bphoto pd vss i = {iph}*v(light)
 bdark pd vss i = 1f*pwr(2, (temper - 25)/8)
 cpd pd vss 100f
 
-* acknowledge: high 2 us after either request falls, low 2 us after both are released,
-* and held high from t = 0 to t_hold so that every window starts from a reset. The bridges see
-* and drive the lines against vss through linear copies; with XSPICE's differential ports, or
-* with behavioural sources in their place, some trials stopped on "timestep too small" at an edge.
+* acknowledge: high 2 us after either request falls, low 2 us after both are released, with
+* 100 ns edges, and held high from t = 0 to t_hold so that every window starts from a reset. The
+* bridges see and drive the lines against vss through linear copies. With 10 ns edges, XSPICE's
+* differential ports or behavioural copies, some trials stopped on "timestep too small" at an edge.
 vhold hold vss pwl(0 {vdd} {t_hold} {vdd} {t_hold + 10n} 0)
 eon_seen on_seen 0 nreq_on vss 1
 eoff_seen off_seen 0 nreq_off vss 1
@@ -31,7 +31,7 @@ await d_idle d_busy await
 agrant [d_busy d_hold] d_ack grant
 .model grant d_or(rise_delay=1n fall_delay=1n)
 adrive [d_ack] [ack_drive] drive
-.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=10n t_fall=10n)
+.model drive dac_bridge(out_low=0 out_high={vdd} t_rise=100n t_fall=100n)
 eack ack_src vss ack_drive 0 1
 rack ack_src ack 1k
 
@@ -40,12 +40,13 @@ xdut vdd vss pd vb_pr vcas vs vb_sf vb_diff vcasp vb_on vb_off vb_refr ack nreq_
 * Ground at vsf. ngspice solves absolute node voltages, and vsf, the follower's 2.6 GOhm node,
 * carries the 20 C1 units, each with the kit's 55 mOhm in series: with vsf 1 V above ground the
 * rounding of those 18 S terms is a few tenths of a pA, as large as the follower's own currents.
-* bground therefore moves vss down until vsf sits at the simulator's 0 V, without loading vsf,
-* and every bench reads its nets against vss. It carries no current: nothing of the circuit
-* returns to node 0. The operating point is solved with vss at 0 V, where it converges for every
-* mismatch sample, and bground moves the ground over the first 10 us of a transient.
-vramp ground_at_vsf 0 pwl(0 0 10u 1)
-bground vss 0 v = -v(ground_at_vsf)*v(xdut.vsf, vss)
+* The operating point is solved with vss at 0 V, where it converges for every mismatch sample;
+* vground then moves vss down by v_ref over the first 10 us of a transient, v_ref being vsf's level
+* in that operating point (benches/ground.spice), so that vsf sits within a fraction of a mV of
+* the simulator's 0 V. The source moves only the ground: nothing of the circuit returns to node 0,
+* and every bench reads its nets against vss.
+.param v_ref = 0
+vground vss 0 pwl(0 0 10u {-v_ref})
 
 * the nets that the benches watch, against vss
 evdd_v vdd_v 0 vdd vss 1

@@ -5,6 +5,7 @@
 vlight light 0 pwl(0 1 {t_step} 1 {t_step + 10u} 0.94)
 
 .control
+.include ground.spice
 save v(vdd_v) v(ack_v) v(nreq_on_v) v(nreq_off_v) v(xdut.vsf) v(xdut.vdiff) v(vss)
 let t_run = step_at + 20.2m
 tran 1u $&t_run 0 10u

@@ -10,6 +10,7 @@
 vlight light 0 pwl(0 1 {t_control} 1 {t_control + 10u} 0.94)
 
 .control
+.include ground.spice
 save v(vdd_v) v(ack_v) v(nreq_on_v) v(nreq_off_v) v(xdut.vsf) v(xdut.vdiff) v(vss)
 let t_run = control_at + 20m
 tran 1u $&t_run 0 20u

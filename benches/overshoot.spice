@@ -7,6 +7,7 @@ overshoot: photoreceptor step at iph, +10 % light, overshoot of vpr
 vlight light 0 pwl(0 1 0.1m 1 0.10001m 1.1)
 
 .control
+.include ground.spice
 save v(xdut.vpr) v(vss)
 * loop settles in about 1 us at 200 pA; 20 ns steps converge
 tran 10n 0.3m 0 20n

@@ -5,6 +5,7 @@
 vlight light 0 dc 1
 
 .control
+.include ground.spice
 save v(vdd_v) v(ack_v) v(nreq_on_v) v(nreq_off_v) i(vdd)
 tran 1u 10m 0 20u
 let win_from = release_at

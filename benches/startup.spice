@@ -12,6 +12,7 @@
 vlight light 0 dc 1
 
 .control
+.include ground.spice
 save v(vdd_v) v(ack_v) v(nreq_on_v) v(nreq_off_v) v(xdut.vsf) v(vss)
 tran 10u $&count_end 0 20u
 let win_from = hold_end

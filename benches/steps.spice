@@ -6,6 +6,7 @@
 vlight light 0 pwl(0 1 {t_step} 1 {t_step + 10u} {1 + step/100})
 
 .control
+.include ground.spice
 * reset clears the save list, so each run names its vectors again
 save v(vdd_v) v(ack_v) v(nreq_on_v) v(nreq_off_v) v(xdut.vsf) v(xdut.vdiff) v(vss)
 let win_from = step_at

@@ -6,6 +6,7 @@
 vlight light 0 pwl(0 1 {t_step} 1 {t_step + 10u} {light_to})
 
 .control
+.include ground.spice
 .include bisect.spice
 .endc
 .end

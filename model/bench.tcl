@@ -74,7 +74,7 @@ foreach path [list $header $netlist] {
 cd $dir
 
 # the decks' shared parts beside them; the block decks name the header and netlist by these names
-foreach name {array.spice operating_point.spice fixture.spice bisect.spice} {
+foreach name {array.spice operating_point.spice fixture.spice ground.spice bisect.spice} {
     file copy -force [file join $root benches $name] $name
 }
 if {[file tail $header] ne "header.spice"} { file copy -force $header header.spice }

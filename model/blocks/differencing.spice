@@ -16,8 +16,8 @@ vack ack_src vss pwl(0 {vdd} 4m {vdd} 4.00001m 0)
 rack ack_src ack 1k
 
 * ground at vsf, as in the benches' fixture, so that ngspice resolves the follower's currents
-vramp ground_at_vsf 0 pwl(0 0 10u 1)
-bground vss 0 v = -v(ground_at_vsf)*v(vsf, vss)
+.param v_ref = 0
+vground vss 0 pwl(0 0 10u {-v_ref})
 
 xpr vdd vss pd vpr vb_pr vcas photoreceptor
 xpa vdd vss vpr vpre vs preamp
@@ -26,6 +26,10 @@ xda vdd vss vsf vdiff rst_b vb_diff vcasp diffamp
 xca vdd vss vdiff ack nreq_on nreq_off rst_b vb_on vb_off vb_refr cmp_aer
 
 .control
+op
+let ground_level = v(vsf) - v(vss)
+alterparam v_ref = $&ground_level
+reset
 save v(vdd) v(vsf) v(vdiff) v(rst_b) v(nreq_on) v(nreq_off) v(vss)
 tran 1u 31m 0 10u
 let vdd_v = v(vdd) - v(vss)

@@ -492,10 +492,13 @@ limit. The second setting that confirms the threshold is therefore the trapezoid
 Gear's. With it at reltol 5e-5 as well, the threshold at tt and ss_cold agreed within one search
 step (OFF 2.109 and 2.038 % against 2.144 and 2.002 %, ON alike), but the operating point at
 ff_hot stopped. The E-source runs above, with KLU at reltol 1e-5 as their second setting, gave the
-same thresholds at tt and ss_cold to the last digit and within one search step at ff_hot. The
-acknowledge's bridges first read vss-relative copies of the request lines made by B-sources; with
-them a trial at tt stopped on "timestep too small" as the OFF request was released, so the
-bridges read the lines against vss through XSPICE's differential ports.
+same thresholds at tt and ss_cold to the last digit and within one search step at ff_hot.
+
+The acknowledge's bridges must see and drive the lines against vss. With B-source copies of the
+lines, a trial at tt stopped on "timestep too small" as the OFF request was released; with XSPICE's
+differential ports, 3 of the 30 samples at ss_cold and 5 of the 30 at ff_hot stopped at the
+acknowledge's edge. With linear E-source copies (fixture), samples 7, 19 and 25 at ss_cold, which
+had stopped, ran through.
 
 What remained was the release at ff_hot, which the tolerance still moved (threshold bench at ff_hot
 with the E-source ground, the ratios as placed below, reltol as given):
