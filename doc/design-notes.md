@@ -476,29 +476,37 @@ ss_cold (row 3's conditions), each an operating point alone:
 
 Which samples fail depends on the shift in no orderly way (sample 16 reached its operating point
 with vss at -0.953 V and -0.95 V, and not at -0.928 V or -0.9 V), and neither iteration limits,
-gmin and source steps nor vntol changed that. The benches therefore solve the operating point
-with vss at 0 V, and bground moves the ground to vsf over the first 10 us of the transient
-(benches/fixture.spice). That operating point carries ngspice's error on vsf, up to about 0.3 mV,
-which relaxes through the follower with a time constant near 1.2 ms once the ground has moved.
-With the reset released at 1 ms, the rest of it moved vdiff after the release and OFF at tt by
-four search steps (2.29 against 2.14 %), so the bench now holds the reset for 4 ms (t_hold) and
+gmin and source steps nor vntol changed that. Every transient bench therefore solves an operating
+point with vss at 0 V, reads vsf's level there (benches/ground.spice), and the fixture's vground
+moves vss down by that level over the first 10 us of the transient, whose own operating point is
+again solved with vss at 0 V. That operating point carries ngspice's error on vsf, up to about
+0.3 mV, which relaxes through the follower with a time constant near 1.2 ms once the ground has
+moved. With the reset released at 1 ms, the rest of it moved vdiff after the release and OFF at tt
+by four search steps (2.29 against 2.14 %), so the bench now holds the reset for 4 ms (t_hold) and
 steps the light 7 ms after the release (t_step, 11 ms).
 
-KLU could not solve the operating point with vss held by a source (a singular matrix at the
-internal gate node of the input pFET), pivrel = 1 and reltol 3e-5 stopped the operating point in
-the shifted frame, and a truncation-error tolerance seven times tighter changed no digit, because
+A ground that followed vsf during the transient (a B-source holding vsf at 0 V, moved in over the
+first 10 us) made vss an unknown that only vsf's 0.4 nS fixed. Trials then stopped on "timestep
+too small" at the comparators' crossings and the acknowledge's edges (trouble with node vdd):
+sample 11 at ss_cold stopped with it and ran through with vss at 0 V. A constant shift has no such
+unknown. The acknowledge's bridges must see and drive the lines against vss: with B-source copies
+of the lines a trial at tt stopped as the OFF request was released, and with XSPICE's differential
+ports 3 of the 30 samples at ss_cold and 5 of the 30 at ff_hot stopped at the acknowledge's edge;
+the bridges now work through linear E-source copies. With the constant shift, samples 7 at
+ss_cold and 10 and 14 at ff_hot still stopped at an edge of the acknowledge with 10 ns edges, and
+ran through with 100 ns edges, which gave the same thresholds; the fixture's acknowledge has
+100 ns edges.
+
+KLU could not solve the operating point once vss was held by a source, at 0 V or below it (a
+singular matrix at the internal gate node of the input pFET), pivrel = 1 and reltol 3e-5 stopped
+the operating point in the shifted frame, and a truncation-error tolerance seven times tighter
+changed no digit, because
 ngspice already reduces trtol to 1 for the XSPICE bridges and the steps are held by the 10 us
 limit. The second setting that confirms the threshold is therefore the trapezoidal rule in place of
 Gear's. With it at reltol 5e-5 as well, the threshold at tt and ss_cold agreed within one search
 step (OFF 2.109 and 2.038 % against 2.144 and 2.002 %, ON alike), but the operating point at
 ff_hot stopped. The E-source runs above, with KLU at reltol 1e-5 as their second setting, gave the
 same thresholds at tt and ss_cold to the last digit and within one search step at ff_hot.
-
-The acknowledge's bridges must see and drive the lines against vss. With B-source copies of the
-lines, a trial at tt stopped on "timestep too small" as the OFF request was released; with XSPICE's
-differential ports, 3 of the 30 samples at ss_cold and 5 of the 30 at ff_hot stopped at the
-acknowledge's edge. With linear E-source copies (fixture), samples 7, 19 and 25 at ss_cold, which
-had stopped, ran through.
 
 What remained was the release at ff_hot, which the tolerance still moved (threshold bench at ff_hot
 with the E-source ground, the ratios as placed below, reltol as given):
