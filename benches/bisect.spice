@@ -16,6 +16,7 @@ let bisect_fired = 0
 let bisect_n = 0
 let bisect_t_request = 0
 let bisect_t_done = 0
+let bisect_t_stop = 0
 let bisect_t_end = step_at + 20m
 let bisect_t_run = step_at + 20.2m
 let bisect_v_trip = 0
@@ -70,6 +71,9 @@ while bisect_side lt bisect_last
     let bisect_n = length(time)
     let bisect_fired = v($line)[bisect_n-1] lt 0.5
     let bisect_t_request = time[bisect_n-1]
+    if (not bisect_fired) and (bisect_t_request lt bisect_t_end)
+      echo "Error: the $event trial at $&bisect_level % stopped at $&bisect_t_request s, before its window ended"
+    end
     if bisect_t_request gt step_at + 10u
       if abs(v(light)[bisect_n-1] - bisect_light) gt 1e-5*bisect_light
         echo "Error: the light does not follow light_to, so no trial is a step of the search"
@@ -110,6 +114,10 @@ while bisect_side lt bisect_last
       resume
       let bisect_n = length(time)
       let bisect_done = (v($line)[bisect_n-1] gt v(vdd_v)[bisect_n-1]/2) and (v(ack_v)[bisect_n-1] lt v(vdd_v)[bisect_n-1]/2)
+      let bisect_t_stop = time[bisect_n-1]
+      if bisect_t_stop lt bisect_t_done
+        echo "Error: the $event handshake stopped at $&bisect_t_stop s, before its 200 us ended"
+      end
     end
 
     * bracket: the first trial is the ceiling, the second the floor

@@ -35,6 +35,17 @@ adrive [d_ack] [ack_drive] drive
 eack ack_src vss ack_drive 0 1
 rack ack_src ack 1k
 
+* The request lines are pulled to vreq through 100 Ohm while the reset is held, so that every run
+* starts from the pixel's reset state: a good pixel is there anyway (ack high holds it in reset,
+* and its requests are off, so next to no current flows), and a pixel whose reset does not follow the
+* acknowledge starts there too, where ngspice finds its operating point. Without it the
+* reset_from_request fault's pixel had no operating point, and that fault went uncaught. The
+* conductance scales with hold, which is exactly 0 V after t_hold + 10 ns, so from there on the
+* sources carry nothing and add nothing to the matrix that changes (design notes, "Starting from
+* the reset state").
+bpre_on vreq nreq_on i = 10m*v(hold, vss)/{vdd}*v(vreq, nreq_on)
+bpre_off vreq nreq_off i = 10m*v(hold, vss)/{vdd}*v(vreq, nreq_off)
+
 xdut vdd vss pd vb_pr vcas vs vb_sf vb_diff vcasp vb_on vb_off vb_refr ack nreq_on nreq_off pixel
 
 * Ground at vsf. ngspice solves absolute node voltages, and vsf, the follower's 2.6 GOhm node,

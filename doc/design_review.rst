@@ -128,12 +128,16 @@ open until then. Figures are from the extracted pixel, from the runs named in th
        series; ngspice's rounding there moved vsf after every reset, and OFF at tt read 1.93 %
        or 1.50 % with the pivoting.
      - High
-     - The benches hold the simulator's ground at vsf (an E-source in the fixture that carries no
-       current), so vsf sits at 0 V and every net is read against vss. The threshold bench then
-       agrees under the sparse package and KLU at two tolerances. The stimulus comes 7 ms after
-       the release, and the search fails a run in which vsf moves 10 uV, or vdiff a tenth of the
-       OFF distance, in the millisecond before a step. The OFF and ON ratios were placed again on
-       these figures, and the creep comment went with the old ratios.
+     - Every transient bench moves the simulator's ground down by vsf's level from its own
+       operating point (a constant shift after the first 10 us; nothing of the circuit returns to
+       node 0), so vsf sits near 0 V and every net is read against vss. The threshold bench then
+       agrees within one search step under Gear's rule and the trapezoidal rule at tt, ss_cold
+       and ff_hot. The reset is held 4 ms and the stimulus comes 7 ms after the release, and the
+       search fails a run in which vsf moves 10 uV, or vdiff a tenth of the OFF distance, in the
+       millisecond before a step. The OFF and ON ratios were placed again on these figures, and
+       the creep comment went with the old ratios. About one search in twenty still stops on
+       "timestep too small" at an edge (3 of row 3's 60), which no setting tried removed; row 3
+       stays open with that count.
      - threshold (r1_off_threshold, r1_on_threshold), ``make solver`` (runs/solver.txt)
    * - R18. Row 4 at ss, 70 C, 1.08 V was met by a front end that cannot fire there; the leak
        bench had no positive control.
@@ -148,9 +152,11 @@ open until then. Figures are from the extracted pixel, from the runs named in th
        no operating point.
      - High
      - Each side of the threshold search reports on its own (no trip up to 10 % reports the
-       ceiling, a trip at the floor reports 0 % and a margin of -1000 mV). With the clean release
-       edge of R25 the faulted pixel reaches an operating point from the reset that the bench
-       holds at t = 0, with no nodeset.
+       ceiling, a trip at the floor reports 0 % and a margin of -1000 mV). The fixture pulls the
+       request lines to vreq while it holds the reset, so a pixel whose reset does not follow
+       the acknowledge starts from the good pixel's reset state, where ngspice finds its
+       operating point; a nodeset could not serve, as it names the extracted netlist's nodes.
+       Both faults are now caught (C2 fault: OFF 4.70 %; reset-from-request: 0 handshakes).
      - faults c2_two_units and reset_from_request; threshold cases in tests/cases
    * - R20. function_tt and drawn_function counted handshakes of either line, so swapped request
        drivers passed.
@@ -188,7 +194,7 @@ open until then. Figures are from the extracted pixel, from the runs named in th
      - refr snaps to vss through a regenerative stage (an inverter and a feedback pair enabled by
        ack_b) when it crosses, so rst_b's current-limited ramp starts at a defined instant; the
        inverter and the rst port are gone. rst_b ramps at half of i_refr.
-     - every transient bench; r3 (every sample gives a figure)
+     - every transient bench; reset_settle; doc/leakage.md ("Release of the switches")
    * - R26. The model's leak rate is a two-point slope that holds the reset's recovery.
      - Medium
      - Not yet taken: leak from the drift bench's settled 100 ms.

@@ -16,7 +16,7 @@ source [file join [file dirname [info script]] common.tcl]
 proc figures {text} {
     set found {}
     foreach line [split $text \n] {
-        if {[regexp {^\s*(off_pct|on_pct|reset_margin_mv)\s*=\s*(\S+)\s*$} $line -> name value]
+        if {[regexp {^\s*(off_pct|on_pct|reset_margin_mv|release_shift_mv)\s*=\s*(\S+)\s*$} $line -> name value]
                 && [string is double -strict $value]} {
             dict set found $name $value
         }
@@ -90,7 +90,7 @@ foreach corner $corners {
             set failed 1
         }
     }
-    foreach name {off_pct on_pct reset_margin_mv} {
+    foreach name {off_pct on_pct reset_margin_mv release_shift_mv} {
         if {![dict exists $a $name] || ![dict exists $b $name]} {
             lappend lines [format "%-8s %-16s %10s %10s %10s  %s" $corner $name \
                 [expr {[dict exists $a $name] ? [dict get $a $name] : "none"}] \
@@ -101,7 +101,7 @@ foreach corner $corners {
         set x [dict get $a $name]
         set y [dict get $b $name]
         set difference [expr {abs($x - $y)}]
-        if {$name eq "reset_margin_mv"} {
+        if {$name in {reset_margin_mv release_shift_mv}} {
             set verdict "(read beside the thresholds)"
         } elseif {$difference <= $step + 1e-9} {
             set verdict agree

@@ -28,6 +28,16 @@ signal-free copy whose floating node sees the same devices at the same voltages,
 returns the charge it collects to the signal's node through Cx = C2t. doc/leakage.md gives each
 device's current and what the twin leaves.
 
+The follower's node vsf is where ngspice bites. It is a 2.6 GOhm node carrying the 20 C1 units,
+each with the kit's 55 mOhm in series, and with vsf 1 V above the simulator's ground the rounding
+of those 18 S terms is as large as the follower's own sub-pA currents, so every threshold moved
+with the solver. Every transient bench therefore moves vss down by vsf's level from its own
+operating point, so that vsf sits at the simulator's 0 V (benches/fixture.spice,
+benches/ground.spice), and reads its nets against vss; the threshold bench is confirmed under a
+second solver setting by `make solver` (runs/solver.txt). The design notes ("Fifth step: figures
+the solver cannot move") record each setting tried, and the stops on "timestep too small" that
+about one threshold search in twenty still meets at an edge.
+
 The pixel is drawn in one Magic script, layout/pixel.tcl, with the kit's device generators: a
 cell of 1983 um2 on a 44.74 x 45 um pitch, with the front end, the matched core (differencing amplifier,
 twin and comparator inputs) and the handshake logic side by side under the capacitor array. The
@@ -57,42 +67,41 @@ with its source and run, the curves and the model.
 
 ## Results
 
-The table below is spec/table.md of the run `signoff run signoff/pixel.toml` of 2026-12-20
-(started 14:48, 24 min 30 s on 8 cores shared with other runs), copied here unchanged. Every figure
-comes from the extracted layout: Magic's netlist of layout/pixel.tcl with its wiring capacitance,
-less the shorted MIM dummies (make extracted), at the worst of the three corners (tt; ss_cold: ss,
-1.08 V, 0 C; ff_hot: ff, 1.32 V, 70 C) unless the row names fewer. The two preamplifier rows say
-"on the schematic" because their bench measures the slope factors on side copies of the preamp
-leaf; their gain is the extracted pixel's. The model rows come from the real-number model, whose
-parameters come from block runs on the leaf schematics with the extracted wiring (datasheet,
-"Model"). Every row the run missed is on signoff/pending, which gives each with its figure and
-reason. `signoff run signoff/pixel_drawn.toml` (DRC, LVS, extraction, the main function on the
-drawn pixel at every corner and the layout fault) ends SIGNOFF PASS in about 11 s. `.ci/run` on a
-clean clone took 28 min 1 s on 8 cores (30 min 47 s in the run before) and ended with both
-verdicts and the same table; that is too close to the 30 min aimed at to count as met, and is
-listed as ci_time.
+The table below is spec/table.md of the run `signoff run signoff/pixel.toml` of 2026-12-21
+(started 01:13, 34 min 24 s on 8 cores), copied here unchanged. Every figure comes from the
+extracted layout: Magic's netlist of layout/pixel.tcl with its wiring capacitance, less the shorted
+MIM dummies (make extracted), at the worst of the three corners (tt; ss_cold: ss, 1.08 V, 0 C;
+ff_hot: ff, 1.32 V, 70 C) unless the row names fewer. The two preamplifier rows say "on the
+schematic" because their bench measures the slope factors on side copies of the preamp leaf; their
+gain is the extracted pixel's. The model rows come from the real-number model, whose parameters come
+from block runs on the leaf schematics with the extracted wiring (datasheet, "Model"). Every row the
+run missed is on signoff/pending, which gives each with its figure and reason. The run ends SIGNOFF
+OPEN. `signoff run signoff/pixel_drawn.toml` (DRC, LVS, extraction, the main function on the drawn
+pixel at every corner and the layout fault) ends SIGNOFF PASS.
 
-On the drawn pixel the rows 1, 2 and 4 are met at every corner they name (OFF 1.93 %, ON 4.92 %;
-every step and the ramp; no event in the 100 ms at 70 C), and so are rows 5 and 6. Row 3 has no
-figure: 26 of its 60 mismatch runs give none. Row 7 reads 0.71 % at tt, 0.64 % at ss_cold and
-0.32 % at ff_hot against 0.3 %; most of it is an error of ngspice's in the extracted pixel's
-operating point of vsf, which also puts the OFF threshold at tt between 1.50 and 1.93 %
-(design notes, "The operating point of vsf"). Open beyond that are the reset settling (6.6
-to 9.2 us against 5 us), the floating node's drift at tt, 70 C (8.4 mV) and at ff_hot (12.3 mV)
-against 8 mV, its net current (+4.3 fA against +0.9 fA), and the full-band noise (0.41 to 0.45 %
-against 0.32 %). Of the faults in signoff/pixel.toml the sign-off catches the OFF source drawn
-twice as wide, in the pixel (OFF at 4.70 %) and in the model (4.10 %), and the model's slip
-(each side compared against the other's threshold), which the model tests catch. It does not
-catch the C2 fault, which puts the ON threshold past the search's 10 %, so the threshold bench
-reports no figure, nor the logic fault, whose faulted pixel has no operating point in ngspice.
+Against the table before this run (the run of 2026-12-20, started 14:48), the benches now hold the
+simulator's ground at vsf's level, the reset is held 4 ms and released from a clean edge, and the
+OFF and ON ratios were placed again per corner on the figures that the trapezoidal rule confirms
+(`make solver`, runs/solver.txt). What moved: OFF at tt from 1.93 to 2.18 % and ON from 4.92 to
+4.38 % (2.00 % at ss_cold and 2.07 % at ff_hot in `make solver`); row 7 from 0.71, 0.64 and
+0.32 % to 0.07, 0.00 and 0.28 % (met); the drift at tt, 70 C, 1.08 V from 8.40 to 4.44 mV, so
+drift_row4 is met (5.93 mV at ff); drift_hot from 12.3 to 11.4 mV; the net current into vfl from
++4.26 to +3.93 fA; reset settling from 9.19 to 7.75 us at tt (7.06 at ss_cold, 4.64 at ff_hot);
+function_tt from 4 handshakes of either line to 2 OFF handshakes (it now counts by polarity); static power from 112.9 to 114.3 nW. Row 3 gives a figure in
+58 of its 60 runs (34 before): 0.371 % over 28 samples at ss_cold, and at ff_hot one sample fires
+at the search's 0.9 % floor (a hot pixel) while the other 29 give 0.427 %; two ss_cold searches
+still stop on ngspice's "timestep too small" (design notes, "The follower's node in ngspice"). The
+sign-off now catches all five planted faults, the C2 fault by its OFF threshold (4.70 %) and the
+reset-from-request fault by function_tt (0 handshakes). The leak bench's positive control fires
+at tt and ff but not at ss, 70 C, where row 4 is met by a pixel that cannot fire (leak_control).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| OFF threshold, stepped decrement at 20 pA | at least 1.5, at most 3 | 1.9309 | % | tt iph=2e-11 | 1.9309 | 1.9309 | met |
-| ON threshold, stepped increment at 20 pA | at least 3, at most 6 | 4.9168 | % | tt iph=2e-11 | 4.9168 | 4.9168 | met |
-| -6% step: OFF events in 20 ms | at least 1 | 3 | events | ss_cold iph=2e-11 | 3 | 6 | met |
+| OFF threshold, stepped decrement at 20 pA | at least 1.5, at most 3 | 2.1797 | % | tt iph=2e-11 | 2.1797 | 2.1797 | met |
+| ON threshold, stepped increment at 20 pA | at least 3, at most 6 | 4.3836 | % | tt iph=2e-11 | 4.3836 | 4.3836 | met |
+| -6% step: OFF events in 20 ms | at least 1 | 2 | events | tt iph=2e-11 | 2 | 4 | met |
 | -6% step: ON events in 20 ms | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
-| +10% step: ON events in 20 ms | at least 1 | 1 | events | tt iph=2e-11 | 1 | 1 | met |
+| +10% step: ON events in 20 ms | at least 1 | 1 | events | ss_cold iph=2e-11 | 1 | 2 | met |
 | +10% step: OFF events in 20 ms | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
 | +1% step: events of either sign in 20 ms | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
 | -1% step: events of either sign in 20 ms | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
@@ -100,30 +109,32 @@ reports no figure, nor the logic fault, whose faulted pixel has no operating poi
 | OFF threshold sigma over mismatch samples | at most 0.5 |  | % |  |  |  | not measured |
 | settled reset level inside both comparator thresholds, least margin of every sample | at least 0 |  | mV |  |  |  | not measured |
 | events in the 100 ms after reset under constant 20 pA, 70 C, 1.08 V | at most 0 | 0 | events | tt iph=2e-11 temp=70 vdd=1.08 | 0 | 0 | met |
-| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA | at least 30 | 85.469 | Hz | ff_hot iph=2e-11 | 85.469 | 96.103 | met |
-| photoreceptor step at 200 pA: overshoot (stability of the photoreceptor loop) | at most 10 | 6.1597 | % | ss_cold iph=2e-10 | 4.2476e-05 | 6.1597 | met |
+| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA | at least 30 | 85.469 | Hz | ff_hot iph=2e-11 | 85.469 | 96.144 | met |
+| photoreceptor step at 200 pA: overshoot (stability of the photoreceptor loop) | at most 10 | 6.1599 | % | ss_cold iph=2e-10 | 2.3473e-05 | 6.1599 | met |
 | preamplifier nFET drain-source voltage, least of 20 pA and 200 pA | at least 100 | 153.88 | mV | ss_cold iph=2e-10 | 153.88 | 290.1 | met |
-| static supply power at 20 pA | at most 170 | 112.89 | nW | tt iph=2e-11 | 112.89 | 112.89 | met |
-| model OFF threshold minus transistor OFF threshold, magnitude, at 20 pA | at most 0.3 | 0.711 | % | tt iph=2e-11 | 0.3199 | 0.711 | missed on the schematic |
-| -6% step at 20 pA: complete four-phase handshakes | at least 1 | 4 | events | tt iph=2e-11 | 4 | 4 | met |
-| differencing amplifier, closed-loop step: overshoot | at most 10 | 0.0049179 | % | ff_hot | 0.003531 | 0.0049179 | met |
+| static supply power at 20 pA | at most 170 | 114.29 | nW | tt iph=2e-11 | 114.29 | 114.29 | met |
+| model OFF threshold minus transistor OFF threshold, magnitude, at 20 pA | at most 0.3 | 0.2843 | % | ff_hot iph=2e-11 | 0 | 0.2843 | met on the schematic |
+| -6% step at 20 pA: complete four-phase handshakes | at least 1 | 2 | events | tt iph=2e-11 | 2 | 2 | met |
+| differencing amplifier, closed-loop step: overshoot | at most 10 | 0.047654 | % | ff_hot | 0.00087738 | 0.047654 | met |
 | requests in the 10 ms after the power-on reset, at 20 pA | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
 | OFF threshold sigma over mismatch samples (stretch) | at most 0.35 |  | % |  |  |  | not measured (stretch) |
-| front-end noise at 20 pA from .noise, 1 to 100 Hz, in contrast rms (stretch) | at most 0.3 | 0.29394 | % | ss_cold iph=2e-11 | 0.26148 | 0.29394 | met (stretch) |
-| vdiff within 1 mV of its reset level after an OFF event's reset closes the switch | at most 5 | 9.1944 | us | tt iph=2e-11 | 6.5705 | 9.1944 | missed |
-| net current into the floating node over 100 ms from reset, + toward ON | at least -2.8, at most 0.9 | 4.263 | fA | ff_hot iph=2e-11 vdd=1.32 | 2.2065 | 4.263 | missed |
-| largest move of vdiff in the 100 ms after reset, constant 20 pA, 70 C, 1.08 V | at most 8 | 8.3955 | mV | tt iph=2e-11 temp=70 vdd=1.08 | 5.1539 | 8.3955 | missed |
-| largest move of vdiff in the 100 ms after reset, constant 20 pA | at most 8 | 12.277 | mV | ff_hot iph=2e-11 | 12.277 | 12.277 | missed |
-| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 59.683 | mV | ff_hot iph=2e-11 temp=70 vdd=1.08 | 59.683 | 139.14 | met |
-| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 60.421 | mV | ff_hot iph=2e-11 | 60.421 | 60.421 | met |
+| front-end noise at 20 pA from .noise, 1 to 100 Hz, in contrast rms (stretch) | at most 0.3 | 0.29399 | % | ss_cold iph=2e-11 | 0.26146 | 0.29399 | met (stretch) |
+| vdiff within 1 mV of its reset level after an OFF event's reset closes the switch | at most 5 | 7.7536 | us | tt iph=2e-11 | 4.6409 | 7.7536 | missed |
+| net current into the floating node over 100 ms from reset, + toward ON | at least -2.8, at most 0.9 | 3.9305 | fA | ff_hot iph=2e-11 vdd=1.32 | 2.0393 | 3.9305 | missed |
+| largest move of vdiff in the 100 ms after reset, constant 20 pA, 70 C, 1.08 V | at most 8 | 5.9341 | mV | ff_hot iph=2e-11 temp=70 vdd=1.08 | 2.1617 | 5.9341 | met |
+| largest move of vdiff in the 100 ms after reset, constant 20 pA | at most 8 | 11.438 | mV | ff_hot iph=2e-11 | 11.438 | 11.438 | missed |
+| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 59.791 | mV | ff_hot iph=2e-11 temp=70 vdd=1.08 | 59.791 | 139.73 | met |
+| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 60.495 | mV | ff_hot iph=2e-11 | 60.495 | 60.495 | met |
 | largest move of vdiff in the 100 ms after reset, every mismatch sample | at most 8 |  | mV |  |  |  | not measured |
-| leakage twin, closed-loop step of charge into its floating node: overshoot | at most 10 | 0.021088 | % | ss_cold | 0.0025819 | 0.021088 | met |
-| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA: one dominant pole from the follower | at most 150 | 96.103 | Hz | ss_cold iph=2e-11 | 85.469 | 96.103 | met |
-| front-end noise at 20 pA from .noise, 1 Hz to 100 kHz, in contrast rms: at most 1/6 of the OFF distance | at most 0.32 | 0.44775 | % | ss_cold iph=2e-11 | 0.40573 | 0.44775 | missed |
+| leakage twin, closed-loop step of charge into its floating node: overshoot | at most 10 | 0.060059 | % | ss_cold | 0.0175 | 0.060059 | met |
+| -6% step at 20 pA: ON requests in the 20 ms of the OFF handshakes | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
+| -6% step after the 100 ms of constant 20 pA at 70 C, 1.08 V: OFF events in 20 ms | at least 1 | 0 | events | ss_cold iph=2e-11 temp=70 vdd=1.08 | 0 | 1 | missed |
+| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA: one dominant pole from the follower | at most 150 | 96.144 | Hz | ss_cold iph=2e-11 | 85.469 | 96.144 | met |
+| front-end noise at 20 pA from .noise, 1 Hz to 100 kHz, in contrast rms: at most 1/6 of the OFF distance | at most 0.32 | 0.44754 | % | ss_cold iph=2e-11 | 0.4058 | 0.44754 | missed |
 | preamplifier small-signal gain vpre/vpr at 20 pA | at least 1.8, at most 2.4 | 1.8879 |  | ff_hot | 1.8879 | 2.0805 | met on the schematic |
-| simulated preamplifier gain against kn (1/kp1 + 1/kp2) from the same devices | at most 10 | 0.50743 | % | tt | 0.15233 | 0.50743 | met on the schematic |
+| simulated preamplifier gain against kn (1/kp1 + 1/kp2) from the same devices | at most 10 | 0.55523 | % | tt | 0.16479 | 0.55523 | met on the schematic |
 | vpr above the 8 UT that the photoreceptor's amplifier and cascode need, at 20 and 200 pA | at least 8 | 10.243 | UT | ff_hot iph=2e-11 vdd=1.08 | 10.243 | 13.644 | met |
-| model OFF threshold from the block runs (trip distance over front-end and differencing gain) at 20 pA | at most 3 | 1.1896 | % | tt iph=2e-11 | 1.1896 | 1.1896 | met on the schematic |
+| model OFF threshold from the block runs (trip distance over front-end and differencing gain) at 20 pA | at most 3 | 2.0727 | % | tt iph=2e-11 | 2.0727 | 2.0727 | met on the schematic |
 
 ## Tools
 
@@ -150,7 +161,8 @@ answers, and the model in Icarus and Verilator on parameter files with known ans
 
 Other targets: `make netlists`, `make layout` (build/layout/pixel.gds), `make extracted` (the
 extracted pixel that the benches simulate), `make sim BENCH=threshold CORNER=ss_cold` (one bench at
-one corner), `make crossed` (each block's shortest bench at the crossed corners, outside CI, into
+one corner), `make solver` (the threshold bench at the three corners under a second solver
+setting, into runs/solver.txt), `make crossed` (each block's shortest bench at the crossed corners, outside CI, into
 runs/crossed.txt), `make model-sweep` (the model's threshold against photocurrent, into
 runs/model_sweep.txt), `make freq`, `make mismatch`, `make window` and `make por` (the datasheet's
 sweeps on the pixel, into runs/), `make plots` (the datasheet's pictures), `make layout-png`,
@@ -163,9 +175,9 @@ the last sign-off run). CI runs `.ci/run`.
 |---|---|
 | cells/ | the five leaves (xschem schematics and symbols) and pixel.spice above them |
 | layout/ | the Magic script of the drawn pixel, the netlist filter for the benches and the picture script |
-| benches/ | one ngspice deck per bench, the shared fixture (photodiode, acknowledge) and the array around the pixel (supplies, bias generator, request lines) that the model's block runs share, and the operating point of each corner |
+| benches/ | one ngspice deck per bench, the shared fixture (photodiode, acknowledge, the simulator's ground) and the array around the pixel (supplies, bias generator, request lines) that the model's block runs share, the operating point of each corner, and the measurement code the decks include (event counts, threshold search, stillness check, ground) |
 | signoff/ | the configurations (the pixel's rows, and the drawn pixel alone), the locked limits and the list of open items |
 | model/ | the real-number model, its testbench, its block runs and the model bench |
-| runs/ | recorded runs outside CI: crossed corners, the model's threshold sweep, the datasheet's sweeps |
+| runs/ | recorded runs outside CI: the solver comparison, crossed corners, the model's threshold sweep, the datasheet's sweeps |
 | tests/ | the test runner, its cases and the planted faults |
 | doc/ | datasheet, design review, design notes, the review table and the preamplifier derivation |

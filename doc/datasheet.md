@@ -56,9 +56,9 @@ characterised with these values (benches/operating_point.spice):
 | I_refr | 0.5 nA | 0.5 nA | 1.25 nA |
 | Vs | 0.34 V | 0.51 V | 0.26 V |
 
-One Vs serves more than two decades of photocurrent. We ran row 2's four steps (-6 %, +10 %, +1 %
+One Vs serves more than two decades of photocurrent. Row 2's four steps (-6 %, +10 %, +1 %
 and -1 %, 20 ms each) on the extracted layout at each corner with that corner's Vs, from 2 pA to
-2 nA (`make window`, 2026-12-20, runs/window.txt). Row 2 held from 3 pA to at least 2 nA at tt,
+2 nA were run (`make window`, 2026-12-20, runs/window.txt). Row 2 held from 3 pA to at least 2 nA at tt,
 from 3 pA to 1.5 nA at ss_cold and from 7 pA to at least 2 nA at ff_hot (2 nA is the top of the
 sweep). At both ends the +10 % step is the one that failed. That sweep was made with the benches'
 ground still at vss and with the earlier comparator ratios and reset release, so its figures carry
@@ -68,8 +68,8 @@ the array must move Vs.
 
 After power-up, ack must be held high until the follower has recharged C1, or the first release
 fires. With the earlier benches the shortest hold with no request in the following 10 ms was 35 ms
-at tt, 30 ms at ss_cold and 35 ms at ff_hot (`make por`, 2026-12-20, runs/por.txt, not rerun). We
-recommend a power-on reset of 50 ms; the sign-off's start-up bench holds ack for 60 ms.
+at tt, 30 ms at ss_cold and 35 ms at ff_hot (`make por`, 2026-12-20, runs/por.txt, not rerun).
+A power-on reset of 50 ms is recommended; the sign-off's start-up bench holds ack for 60 ms.
 
 ## Characteristics
 
@@ -125,10 +125,11 @@ From `signoff run signoff/pixel.toml` of 2026-12-20, started 14:48 (24 min 30 s)
 ## Curves
 
 Thresholds against photocurrent, from the model with its parameters from the block runs at each
-photocurrent (`make model-sweep`, runs/model_sweep.txt). The model's OFF threshold is flat within
-about 0.2 % from 10 pA to 1 nA and rises where the preamplifier leaves the range that Vs sets it
-to; below a few pA its gain collapses and no step under 10 % fires. Note that at 20 pA the model
-sits 0.3 to 0.7 % under the extracted pixel's own search (row 7 and "Open items").
+photocurrent (`make model-sweep`, runs/model_sweep.txt, 2026-12-20, not rerun since the benches'
+ground moved to vsf). The model's OFF threshold is flat within about 0.2 % from 10 pA to 1 nA and
+rises where the preamplifier leaves the range that Vs sets it to; below a few pA its gain
+collapses and no step under 10 % fires. The curve predates the final block runs: at 20 pA the
+model now reads 2.11 % OFF at tt against the extracted pixel's 2.18 % (row 7, Model below).
 
 ![threshold against photocurrent](threshold_iph.png)
 
@@ -140,12 +141,13 @@ The low-frequency gain is 59 to 67 mV of vsf per unit of ln I, about 0.6 mV per 
 
 ![frequency response](freq_response.png)
 
-Mismatch of the OFF threshold, row 3's search over 30 fixed-seed samples at 1.08 V and 20 pA,
-schematic and extracted layout (`make mismatch`, 2026-12-20, runs/mismatch_off.txt). On the
-schematic sigma is 0.320 % at ss_cold (29 samples) and 0.527 % at ff_hot (30 samples). On the
-extracted layout 28 samples at ff_hot give 0.291 %, and the other two fire at the search's 0.9 %
-floor; at ss_cold 24 of the 30 runs stop on "timestep too small", so the 6 that remain are too few
-to judge. The sign-off voids every run in which a trial stopped.
+Mismatch of the OFF threshold, row 3's search over 30 fixed-seed samples at 1.08 V and 20 pA. The
+histogram is from an earlier run with the benches' ground still at vss (`make mismatch`,
+2026-12-20, runs/mismatch_off.txt, not rerun): on the schematic sigma was 0.320 % at ss_cold and
+0.527 % at ff_hot. The final sign-off run (2026-12-21, started 01:13) gives, on the extracted
+layout, 0.371 % over 28 samples at ss_cold (the other two searches stop on ngspice's "timestep too
+small") and 0.427 % over 29 samples at ff_hot, where sample 1 fires at the search's 0.9 % floor, a
+hot pixel. Row 3 at ff_hot is open (larger C1 units and the twin's balance are planned).
 
 ![OFF threshold over mismatch](mismatch_off.png)
 
@@ -203,20 +205,17 @@ own threshold search only to print the difference (row 7).
 ## Open items
 
 The list of open items (signoff/pending) holds every row that is not met, with its figure and
-reason. In short:
+reason. In short, from the final sign-off run (2026-12-21, started 01:13) on the extracted layout:
 
-- Row 3 (OFF sigma and the reset margin over mismatch) has no figure on the extracted layout,
-  because 26 of the 60 runs give none: in 24 ngspice stops a trial, and 2 fire at the search's
-  0.9 % floor.
-- Row 7 (model against the extracted pixel) reads 0.71, 0.64 and 0.32 % against 0.3 %.
-  Much of it is the extracted pixel's own simulation. vsf is a 2.6 GOhm node that carries the 20
-  C1 units, each with the kit's 55 mOhm series resistor, and ngspice puts its operating point
-  0.3 mV off (design notes, "The operating point of vsf"). With stricter pivoting the pixel's
-  OFF threshold at tt reads 1.50 % instead of 1.93 %, and the OFF threshold at tt should be taken
-  as 1.5 to 1.9 %.
-- The reset settles in 6.6 to 9.2 us against 5 us.
-- The floating node drifts by 8.4 mV (tt, 70 C, 1.08 V) and 12.3 mV (ff_hot) in 100 ms against
-  8 mV, with a net current of +4.3 fA, and 3 of 30 mismatch samples fire in the 100 ms.
+- Row 3 (OFF sigma and the reset margin over mismatch) has no figure: 2 of the 60 searches stop on
+  ngspice's "timestep too small" at ss_cold, and at ff_hot one sample fires at the 0.9 % floor. The
+  other samples give 0.371 % (ss_cold, 28) and 0.427 % (ff_hot, 29).
+- The reset settles in 7.75 us at tt, 7.06 us at ss_cold and 4.64 us at ff_hot against 5 us.
+- At ff_hot and 1.32 V the floating node drifts by 11.4 mV in 100 ms against 8 mV, with a net
+  current of +3.9 fA, and 3 of 30 mismatch samples fire in the 100 ms.
 - Full-band noise is 0.41 to 0.45 % against 0.32 %.
-- At crossed corners, ss at 70 C and 1.08 V fires nothing with the ss corner's Vs, and ff at 0 C
-  and 1.32 V has a preamplifier gain of 1.73 (runs/crossed.txt).
+- At ss, 1.08 V, 70 C a -6 % step after 100 ms of constant light fires nothing, so row 4 there is
+  met by a pixel that cannot fire; the ss corner's Vs starves the preamplifier at 70 C, and Vs must
+  follow temperature. At ff, 0 C, 1.32 V the preamplifier gain is 1.73 (runs/crossed.txt).
+- Under the trapezoidal rule the ON threshold at ff_hot moves by 0.071 %, more than one search step;
+  OFF agrees at every corner (runs/solver.txt).

@@ -497,6 +497,37 @@ ss_cold and 10 and 14 at ff_hot still stopped at an edge of the acknowledge with
 ran through with 100 ns edges, which gave the same thresholds; the fixture's acknowledge has
 100 ns edges.
 
+With that fixture, 3 of row 3's 60 runs still stopped on "timestep too small", all at ss_cold:
+sample 21 at the refractory snap 29 us after the reset's release (trouble with node vb_pr), and
+samples 11 and 19 in a handshake, 2 and 43 us after the request. Run alone from a fresh start,
+the same trial at the same light ran through in samples 11 and 19, so the stop depends on the
+step sequence that the search's earlier trials leave; sample 21 stopped alone too, in 6 s, which
+made it the case the settings below were tried on, each then on whole searches (scratch decks in
+build/try, run by hand):
+
+| change | sample 21 alone | whole searches |
+|---|---|---|
+| chgtol 1e-16 | ran through | samples 11, 19 and 21 ran; tt stopped in a handshake |
+| chgtol 1e-17 | ran through | tt, samples 11 and 21 stopped in a handshake |
+| abstol 1e-14, 1e-15 | ran through (2.5 times slower at 1e-15) | not run |
+| maxord 1, reltol 1e-3, trap, a 1 us step limit | ran through | not run |
+| pivrel 0.1 and 1 | ran through | not run |
+| the snap's current held to about 9 i_refr (xsnapen's gate on vb_refr in the extracted netlist, a diagnostic, not a design) | ran through | 3 of 8 stopped, at the request's edge |
+| pivtol 1e-16 and 1e-18 | ran through | at 1e-18, 24 of the 61 searches of the threshold rows (tt and the first ss_cold samples) before the run was stopped: samples 11, 19 and 21 ran through, samples 16 and 20 stopped in a handshake |
+| vntol 1e-6 | stopped | not run |
+| an acknowledge of smooth sources in place of XSPICE's (tanh of each line, an RC delay of 2 us, 250 ns edges) | ran through | the function bench at tt stopped at the acknowledge's rising edge |
+
+Each change moved the stops to other runs rather than removing them: about one search in twenty
+stops, each time at an edge that the search meets many times. The last accepted points before a
+stop (the function bench with the smooth acknowledge) show the step growing to about 0.6 us as the
+edge begins, and from there no step, down to 1.25e-17 s, converged; the node ngspice names, vb_pr,
+the bias line of the photoreceptor's loads held by the bench's 10 pF, is not one that the edge
+drives. No change of the snap, of the acknowledge, of a tolerance or of the pivoting removed the
+stops, and their cause inside ngspice was not found. The benches keep the setting in signoff/pixel.toml, the
+searches that stop give no figure, and row 3 stays open with the count of those searches
+(signoff/pending). Each threshold search now also prints an Error line when a trial or its
+handshake ends before its window, so a stopped trial is never read as a trial without a trip.
+
 KLU could not solve the operating point once vss was held by a source, at 0 V or below it (a
 singular matrix at the internal gate node of the input pFET), pivrel = 1 and reltol 3e-5 stopped
 the operating point in the shifted frame, and a truncation-error tolerance seven times tighter
@@ -523,7 +554,12 @@ with the E-source ground, the ratios as placed below, reltol as given):
 The benches run at reltol 1e-4 with the sparse package (signoff/pixel.toml). A maximum step of
 20 us in place of 10 us saved a quarter of the threshold bench's time but moved OFF and ON at tt
 by one search step each, so the step stays at 10 us. `make solver` runs the threshold bench at tt,
-ss_cold and ff_hot again with the trapezoidal rule and writes the comparison to runs/solver.txt.
+ss_cold and ff_hot again with the trapezoidal rule and writes the comparison to runs/solver.txt. In
+the comparison made after the final sign-off run (2026-12-21, started 01:13) OFF agrees at all
+three corners (2.180, 2.002 and 2.073 % under Gear's rule, 0, 0 and 0.036 % apart) and ON at tt
+and ss_cold (4.384 and 4.632 %, no difference); ON at ff_hot reads 5.699 and 5.628 %, 0.071 %
+apart, more than one search step, with the release's settled level 0.34 mV apart. That stays open
+(signoff/pending).
 
 ### Stillness before the step
 
@@ -567,3 +603,23 @@ that dip as the end of its settling; it now reads the held level 1 us before rel
 
 `signoff run signoff/pixel_drawn.toml` passes with the new logic: DRC, LVS, the function bench on
 Magic's netlist and the c1_unit_open fault.
+
+### Starting from the reset state
+
+The reset_from_request fault (the acknowledge inverter fed by the OFF request line) went
+uncaught because ngspice found no operating point for its extracted pixel: every node ended as
+NaN after gmin stepping, source stepping and the transient operating point had failed, at gmin
+1e-15 and 1e-12. Holding the OFF request line's node at the supply by a nodeset was not enough, nor were
+nodesets on the logic's nodes, the differencing amplifier's or the front end's alone; with a
+nodeset on every node of the pixel but the MIM units' internal ones, taken from the good pixel's
+operating point, it converged. A nodeset names the extracted netlist's nodes, which the
+schematic netlist names otherwise, so the fixture does it on the request lines instead. Two pFETs
+(1/0.13 um) that precharged the lines to vreq while the reset was held let the faulted pixel's
+operating point converge in 2 s, but with them 5 of the first 23 threshold searches of a sign-off
+run stopped in a handshake, tt among them (3 of 61 without them), so they went again. The
+fixture now pulls each line to vreq through 100 Ohm, as a B-source whose conductance scales with
+the hold's voltage: 10 kOhm was not enough, 1 kOhm and 100 Ohm were. A good pixel is unchanged by
+it, since its requests are off in reset; the faulted pixel's acknowledge inverter then sees a
+high line and holds the reset as the good pixel's does. After t_hold the sources carry nothing.
+The faulted pixel's function bench at tt then ran through and counted 0 handshakes (scratch deck
+of the sign-off's faulted folder, by hand).
