@@ -80,15 +80,15 @@ and "model" the real-number model with parameters from block runs. The corners a
 where it says so. Rows that are not met are listed with their reasons under "Open items".
 
 <!-- characteristics: written by doc/datasheet.tcl -->
-From `signoff run signoff/pixel.toml` of 2026-12-20, started 14:48 (24 min 30 s). A blank corner has no row there or gave no figure.
+From `signoff run signoff/pixel.toml` of 2026-12-21 inside `.ci/run` on a clean clone (started 02:15; the whole `.ci/run` took 29 min 55 s); its table is the same as that of the run started 01:13 that the README names. A blank corner has no row there or gave no figure.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
-| OFF threshold, stepped decrement at 20 pA | at least 1.5, at most 3 | 1.93 |  |  | % | extracted layout | met |
-| ON threshold, stepped increment at 20 pA | at least 3, at most 6 | 4.92 |  |  | % | extracted layout | met |
-| -6% step: OFF events in 20 ms | at least 1 | 4 | 3 | 6 | events | extracted layout | met |
+| OFF threshold, stepped decrement at 20 pA | at least 1.5, at most 3 | 2.18 |  |  | % | extracted layout | met |
+| ON threshold, stepped increment at 20 pA | at least 3, at most 6 | 4.38 |  |  | % | extracted layout | met |
+| -6% step: OFF events in 20 ms | at least 1 | 2 | 2 | 3 to 4 | events | extracted layout | met |
 | -6% step: ON events in 20 ms | at most 0 | 0 | 0 | 0 | events | extracted layout | met |
-| +10% step: ON events in 20 ms | at least 1 | 1 | 1 | 1 | events | extracted layout | met |
+| +10% step: ON events in 20 ms | at least 1 | 2 | 1 | 1 | events | extracted layout | met |
 | +10% step: OFF events in 20 ms | at most 0 | 0 | 0 | 0 | events | extracted layout | met |
 | +1% step: events of either sign in 20 ms | at most 0 | 0 | 0 | 0 | events | extracted layout | met |
 | -1% step: events of either sign in 20 ms | at most 0 | 0 | 0 | 0 | events | extracted layout | met |
@@ -96,30 +96,32 @@ From `signoff run signoff/pixel.toml` of 2026-12-20, started 14:48 (24 min 30 s)
 | OFF threshold sigma over mismatch samples | at most 0.5 |  |  |  | % | extracted layout | not measured |
 | settled reset level inside both comparator thresholds, least margin of every sample | at least 0 |  |  |  | mV | extracted layout | not measured |
 | events in the 100 ms after reset under constant 20 pA, 70 C, 1.08 V | at most 0 | 0 | 0 | 0 | events | extracted layout | met |
-| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA | at least 30 | 95.3 | 96.1 | 85.5 | Hz | extracted layout | met |
-| photoreceptor step at 200 pA: overshoot (stability of the photoreceptor loop) | at most 10 | 0.072 | 6.16 | 4.25e-5 | % | extracted layout | met |
+| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA | at least 30 | 95 | 96.1 | 85.5 | Hz | extracted layout | met |
+| photoreceptor step at 200 pA: overshoot (stability of the photoreceptor loop) | at most 10 | 0.0719 | 6.16 | 2.35e-5 | % | extracted layout | met |
 | preamplifier nFET drain-source voltage, least of 20 pA and 200 pA | at least 100 |  | 154 to 290 |  | mV | extracted layout | met |
-| static supply power at 20 pA | at most 170 | 113 |  |  | nW | extracted layout | met |
-| model OFF threshold minus transistor OFF threshold, magnitude, at 20 pA | at most 0.3 | 0.711 | 0.64 | 0.32 | % | model against extracted layout | missed on the schematic |
-| -6% step at 20 pA: complete four-phase handshakes | at least 1 | 4 |  |  | events | extracted layout | met |
-| differencing amplifier, closed-loop step: overshoot | at most 10 | 0.00353 | 0.00432 | 0.00492 | % | extracted layout | met |
+| static supply power at 20 pA | at most 170 | 114 |  |  | nW | extracted layout | met |
+| model OFF threshold minus transistor OFF threshold, magnitude, at 20 pA | at most 0.3 | 0.0711 | 0 | 0.284 | % | model against extracted layout | met on the schematic |
+| -6% step at 20 pA: complete four-phase handshakes | at least 1 | 2 |  |  | events | extracted layout | met |
+| differencing amplifier, closed-loop step: overshoot | at most 10 | 0.000877 | 0.0027 | 0.0477 | % | extracted layout | met |
 | requests in the 10 ms after the power-on reset, at 20 pA | at most 0 | 0 | 0 | 0 | events | extracted layout | met |
 | OFF threshold sigma over mismatch samples (stretch) | at most 0.35 |  |  |  | % | extracted layout | not measured (stretch) |
 | front-end noise at 20 pA from .noise, 1 to 100 Hz, in contrast rms (stretch) | at most 0.3 | 0.261 | 0.294 | 0.29 | % | extracted layout | met (stretch) |
-| vdiff within 1 mV of its reset level after an OFF event's reset closes the switch | at most 5 | 9.19 | 7.39 | 6.57 | us | extracted layout | missed |
-| net current into the floating node over 100 ms from reset, + toward ON | at least -2.8, at most 0.9 |  |  | 2.21 to 4.26 | fA | extracted layout | missed |
-| largest move of vdiff in the 100 ms after reset, constant 20 pA, 70 C, 1.08 V | at most 8 | 8.4 | 5.15 | 6.71 | mV | extracted layout | missed |
-| largest move of vdiff in the 100 ms after reset, constant 20 pA | at most 8 |  |  | 12.3 | mV | extracted layout | missed |
-| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 92.5 | 139 | 59.7 | mV | extracted layout | met |
-| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 |  |  | 60.4 | mV | extracted layout | met |
+| vdiff within 1 mV of its reset level after an OFF event's reset closes the switch | at most 5 | 7.75 | 7.06 | 4.64 | us | extracted layout | missed |
+| net current into the floating node over 100 ms from reset, + toward ON | at least -2.8, at most 0.9 |  |  | 2.04 to 3.93 | fA | extracted layout | missed |
+| largest move of vdiff in the 100 ms after reset, constant 20 pA, 70 C, 1.08 V | at most 8 | 4.44 | 2.16 | 5.93 | mV | extracted layout | met |
+| largest move of vdiff in the 100 ms after reset, constant 20 pA | at most 8 |  |  | 11.4 | mV | extracted layout | missed |
+| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 91.6 | 140 | 59.8 | mV | extracted layout | met |
+| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 |  |  | 60.5 | mV | extracted layout | met |
 | largest move of vdiff in the 100 ms after reset, every mismatch sample | at most 8 |  |  |  | mV | extracted layout | not measured |
-| leakage twin, closed-loop step of charge into its floating node: overshoot | at most 10 | 0.0183 | 0.0211 | 0.00258 | % | extracted layout | met |
-| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA: one dominant pole from the follower | at most 150 | 95.3 | 96.1 | 85.5 | Hz | extracted layout | met |
+| leakage twin, closed-loop step of charge into its floating node: overshoot | at most 10 | 0.0549 | 0.0601 | 0.0175 | % | extracted layout | met |
+| -6% step at 20 pA: ON requests in the 20 ms of the OFF handshakes | at most 0 | 0 |  |  | events | extracted layout | met |
+| -6% step after the 100 ms of constant 20 pA at 70 C, 1.08 V: OFF events in 20 ms | at least 1 | 1 | 0 | 1 | events | extracted layout | missed |
+| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA: one dominant pole from the follower | at most 150 | 95 | 96.1 | 85.5 | Hz | extracted layout | met |
 | front-end noise at 20 pA from .noise, 1 Hz to 100 kHz, in contrast rms: at most 1/6 of the OFF distance | at most 0.32 | 0.406 | 0.448 | 0.436 | % | extracted layout | missed |
 | preamplifier small-signal gain vpre/vpr at 20 pA | at least 1.8, at most 2.4 | 1.99 | 2.08 | 1.89 |  | schematic | met on the schematic |
-| simulated preamplifier gain against kn (1/kp1 + 1/kp2) from the same devices | at most 10 | 0.507 | 0.152 | 0.472 | % | schematic | met on the schematic |
+| simulated preamplifier gain against kn (1/kp1 + 1/kp2) from the same devices | at most 10 | 0.555 | 0.165 | 0.472 | % | schematic | met on the schematic |
 | vpr above the 8 UT that the photoreceptor's amplifier and cascode need, at 20 and 200 pA | at least 8 |  |  | 10.2 to 13.6 | UT | extracted layout | met |
-| model OFF threshold from the block runs (trip distance over front-end and differencing gain) at 20 pA | at most 3 | 1.19 |  |  | % | model (block runs) | met on the schematic |
+| model OFF threshold from the block runs (trip distance over front-end and differencing gain) at 20 pA | at most 3 | 2.07 |  |  | % | model (block runs) | met on the schematic |
 <!-- end of characteristics -->
 
 ## Curves
@@ -177,18 +179,18 @@ From the model bench of the same run, at 20 pA.
 | figure | tt | ss_cold | ff_hot | unit | meaning |
 |---|---|---|---|---|---|
 | front_end_gain_mv | 67.29 | 59.15 | 64.75 | mV | front-end gain to vsf, per unit of ln I |
-| front_end_band_hz | 94.39 | 95.8 | 85.07 | Hz | front-end band, -3 dB |
-| diff_gain_off | 18.97 | 19.38 | 17.65 |  | differencing gain, vdiff over vsf, toward OFF |
-| diff_gain_on | 19.35 | 19.35 | 18.35 |  | differencing gain, vdiff over vsf, toward ON |
-| trip_off_mv | 15.19 | 16.42 | 11.08 | mV | reset level to the OFF trip |
-| trip_on_mv | 71.81 | 66.08 | 86.42 | mV | reset level to the ON trip |
-| leak_mv_per_s | 25.66 | -8.34 | 142.6 | mV/s | drift of vdiff after the reset, + toward ON |
-| refractory_us | 52.62 | 52.75 | 14.72 | us | ack falling to the reset's release |
-| theta_off_pct | 1.1896 | 1.433 | 0.9694 | % | OFF threshold, trip over gain |
-| theta_on_pct | 5.5147 | 5.7726 | 7.274 | % | ON threshold, trip over gain |
-| off_model_pct | 1.2199 | 1.4332 | 1.1133 | % | the model's OFF threshold, searched as the pixel's |
-| off_pixel_pct | 1.9309 | 2.073 | 1.4332 | % | the extracted pixel's OFF threshold, same search |
-| off_error_pct | 0.711 | 0.6398 | 0.3199 | % | row 7: the difference |
+| front_end_band_hz | 94.5 | 95.87 | 85.2 | Hz | front-end band, -3 dB |
+| diff_gain_off | 19.51 | 19.33 | 18.64 |  | differencing gain, vdiff over vsf, toward OFF |
+| diff_gain_on | 19.3 | 19.38 | 18.17 |  | differencing gain, vdiff over vsf, toward ON |
+| trip_off_mv | 27.22 | 22.65 | 20.29 | mV | reset level to the OFF trip |
+| trip_on_mv | 58.28 | 53.35 | 72.72 | mV | reset level to the ON trip |
+| leak_mv_per_s | 18.15 | 5.255 | 95.7 | mV/s | drift of vdiff after the reset, + toward ON |
+| refractory_us | 69.73 | 83.68 | 12.64 | us | ack falling to the reset's release |
+| theta_off_pct | 2.0727 | 1.9806 | 1.681 | % | OFF threshold, trip over gain |
+| theta_on_pct | 4.4875 | 4.6536 | 6.1809 | % | ON threshold, trip over gain |
+| off_model_pct | 2.1086 | 2.002 | 1.7887 | % | the model's OFF threshold, searched as the pixel's |
+| off_pixel_pct | 2.1797 | 2.002 | 2.073 | % | the extracted pixel's OFF threshold, same search |
+| off_error_pct | 0.0711 | 0.0 | 0.2843 | % | row 7: the difference |
 <!-- end of model figures -->
 
     iverilog -g2012 -o pixel.vvp model/pixel_model.sv model/pixel_model_tb.sv
