@@ -78,8 +78,9 @@ from block runs on the leaf schematics with the extracted wiring (datasheet, "Mo
 run missed is on signoff/pending, which gives each with its figure and reason. The run ends SIGNOFF
 OPEN. `signoff run signoff/pixel_drawn.toml` (DRC, LVS, extraction, the main function on the drawn
 pixel at every corner and the layout fault) ends SIGNOFF PASS. `.ci/run` on a clean clone (2026-12-21, started 02:15)
-took 29 min 55 s on 8 cores and gave the same table and both verdicts; CI's own run of the
-commit before took 35 min, so the 30 min aimed at is listed as not yet met (ci_time).
+took 29 min 55 s on 8 cores and gave the same table and both verdicts, and 35 min 33 s in a second
+clean-clone run (started 02:46, same table); CI's own run of the commit before took 35 min, so the
+30 min aimed at is listed as not yet met (ci_time).
 
 Against the table before this run (the run of 2026-12-20, started 14:48), the benches now hold the
 simulator's ground at vsf's level, the reset is held 4 ms and released from a clean edge, and the
