@@ -623,3 +623,27 @@ it, since its requests are off in reset; the faulted pixel's acknowledge inverte
 high line and holds the reset as the good pixel's does. After t_hold the sources carry nothing.
 The faulted pixel's function bench at tt then ran through and counted 0 handshakes (scratch deck
 of the sign-off's faulted folder, by hand).
+
+### The other benches under the second setting
+
+The threshold bench is the one that `make solver` compares. The other transient benches of the
+final clean-clone run (2026-12-21, started 02:46: diffamp, drift, function, leak, overshoot, ramp,
+reset_settle, startup and steps at every corner and condition of their rows, 31 runs) were run
+again by hand in a scratch folder with the trapezoidal rule after the sign-off's options. None
+stopped. Every event count agreed (steps, ramp, function, leak with its control, startup), and so
+did drift (within 0.12 mV; 11.44 and 11.43 mV at ff_hot), the net current into vfl (within
+0.05 fA), the twin's margin and both loops' overshoot (all under 0.07 %). reset_settle did not:
+7.75 and 7.85 us at tt, 7.06 and 5.96 us at ss_cold, 4.64 and 4.86 us at ff_hot, so its figure is
+not confirmed (it misses 5 us under both rules at tt and ss_cold, and meets it under both at
+ff_hot). The .op, .ac and .noise benches
+(bandwidth, headroom, noise, power, preamp), drift_mismatch and the model's block runs were not
+run under a second setting.
+
+### A positive control for the start-up row
+
+startup_idle (no request in the 10 ms after the power-on reset) was read without a run that
+shows the same pixel firing at the same conditions. The start-up bench now steps the light by
+-6 % at the end of its count window and counts the OFF events of the next 20 ms
+(startup_control, at least 1): 2 at tt, ss_cold and ff_hot (`signoff sim signoff/pixel.toml
+startup`, one corner a run, by hand).
+

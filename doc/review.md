@@ -25,11 +25,11 @@ table now comes from the extracted layout.
 | R13 | the twin's output runs out of range | drift (twin_margin_mv), threshold | single-step thresholds (20 ms windows); twin margin at least 60.6 mV over 100 ms at ff_hot and at 70 C, 1.08 V | handled |
 | R14 | front end fixed at ff alone starves ss | headroom, steps | vpr at least 10.3 UT above the amplifier's and cascode's 8 UT at ff_hot; preamplifier Vds 154 mV at ss_cold, 200 pA | handled |
 | R15 | the twin's dummies leave a residual of either sign | drift_mismatch, threshold | dummies measured and taken out (doc/leakage.md); on mismatch samples at ff_hot, 10 of 30 fire within 100 ms of constant light | open (drift_mismatch) |
-| R16 | nothing set a pole near 100 Hz | bandwidth, noise, startup | one pole at 88 to 98 Hz; power-on reset held 60 ms, front end settled in 49.6 to 53.9 ms, no request after it; noise 0.26 to 0.30 % over 1 to 100 Hz, 0.43 to 0.47 % over the full band against 0.32 % | open (noise_wide) |
+| R16 | nothing set a pole near 100 Hz | bandwidth, noise, startup | one pole at 88 to 98 Hz; power-on reset held 60 ms, front end settled in 49.6 to 53.9 ms, no request after it (a -6 % step after the window fires 2 OFF events at every corner, startup_control, 2026-12-21); noise 0.26 to 0.30 % over 1 to 100 Hz, 0.43 to 0.47 % over the full band against 0.32 % | open (noise_wide) |
 
 R17 to R29 were found on the drawn pixel. Their figures are from the extracted layout, `signoff run
 signoff/pixel.toml` of 2026-12-21 (started 01:13) and `make solver` after it (runs/solver.txt).
-R22 to R24 are the next issue's work (row 3 at both corners) and R26 to R29 the model issue's.
+R22 to R24 belong to the planned work on row 3 at both corners and R26 to R29 to the planned work on the model.
 
 | id | finding | shown by | figure | status |
 |---|---|---|---|---|
@@ -38,11 +38,11 @@ R22 to R24 are the next issue's work (row 3 at both corners) and R26 to R29 the 
 | R19 | two faults lost to the benches | threshold cases, faults | each side of the search on its own; C2 fault OFF 4.70 % (caught), reset-from-request 0 handshakes (caught); faults 5 of 5 | handled |
 | R20 | function counted either polarity | function (function_tt, function_polarity) | 2 OFF handshakes and 0 ON requests at tt on a -6 % step | handled |
 | R21 | diffamp loop stepped from a bench source | diffamp (diffamp_stability) | -0.5 fC into vfl through 1 fF, vsf on its follower: overshoot at most 0.048 % | handled |
-| R22 | the twin's balance is accidental | drift_hot, drift_row4, vfl_leak | drift_hot 11.4 mV, vfl_leak +3.93 fA (1.32 V); drift_row4 now met at 5.93 mV | open (next issue) |
-| R23 | row 3 at ff_hot cannot close by sizing | r3_off_sigma, drift_mismatch | 0.427 % over 29 samples and one hot pixel at ff_hot; 3 of 30 fire in drift_mismatch | open (next issue) |
-| R24 | the reset after a long hold | reset_settle | not built | open (next issue) |
+| R22 | the twin's balance is accidental | drift_hot, drift_row4, vfl_leak | drift_hot 11.4 mV, vfl_leak +3.93 fA (1.32 V); drift_row4 now met at 5.93 mV | open (planned: row 3) |
+| R23 | row 3 at ff_hot cannot close by sizing | r3_off_sigma, drift_mismatch | 0.427 % over 29 samples and one hot pixel at ff_hot; 3 of 30 fire in drift_mismatch | open (planned: row 3) |
+| R24 | the reset after a long hold | reset_settle | not built | open (planned: row 3) |
 | R25 | the release had no defined start | every transient bench, reset_settle | regenerative release stage; settled shift after the release -3.50, -3.80, -11.41 mV at tt, ss_cold, ff_hot | handled |
-| R26 | the model's leak rate is a two-point slope | model bench | 18.2, 5.3 and 95.7 mV/s at tt, ss_cold, ff_hot | open (model issue) |
-| R27 | the model's tests miss a band error and the C2 fault | model tests | not built | open (model issue) |
-| R28 | the model cannot serve an array | model | not built | open (model issue) |
-| R29 | the model bench's error scan is narrow | model bench | not built | open (model issue) |
+| R26 | the model's leak rate is a two-point slope | model bench | 18.2, 5.3 and 95.7 mV/s at tt, ss_cold, ff_hot | open (planned: model) |
+| R27 | the model's tests miss a band error and the C2 fault | model tests | not built | open (planned: model) |
+| R28 | the model cannot serve an array | model | not built | open (planned: model) |
+| R29 | the model bench's error scan is narrow | model bench | not built | open (planned: model) |
