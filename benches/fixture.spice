@@ -1,4 +1,4 @@
-* Bench around one pixel: photodiode, acknowledge and the simulator's ground
+* Bench around one pixel: photodiode, acknowledge, request lines held up in reset, ground at vsf
 .include array.spice
 
 * The reset is held 4 ms, for the operating point's own error on vsf (below) to die away, and the

@@ -67,8 +67,10 @@ with its source and run, the curves and the model.
 
 ## Results
 
-The table below is spec/table.md of the run `signoff run signoff/pixel.toml` of 2026-12-21
-(started 01:13, 34 min 24 s on 8 cores), copied here unchanged. Every figure comes from the
+The table below is spec/table.md of the run `signoff run signoff/pixel.toml` inside `.ci/run` on a
+clean clone of 2026-12-21 (started 03:27, the whole `.ci/run` 35 min 24 s on 8 cores), copied here
+unchanged. It is the table of the run started 01:13 that the figures below compare, with one row
+more (startup_control, the start-up row's positive control, added after that run). Every figure comes from the
 extracted layout: Magic's netlist of layout/pixel.tcl with its wiring capacitance, less the shorted
 MIM dummies (make extracted), at the worst of the three corners (tt; ss_cold: ss, 1.08 V, 0 C;
 ff_hot: ff, 1.32 V, 70 C) unless the row names fewer. The two preamplifier rows say "on the
@@ -77,19 +79,20 @@ gain is the extracted pixel's. The model rows come from the real-number model, w
 from block runs on the leaf schematics with the extracted wiring (datasheet, "Model"). Every row the
 run missed is on signoff/pending, which gives each with its figure and reason. The run ends SIGNOFF
 OPEN. `signoff run signoff/pixel_drawn.toml` (DRC, LVS, extraction, the main function on the drawn
-pixel at every corner and the layout fault) ends SIGNOFF PASS. `.ci/run` on a clean clone (2026-12-21, started 02:15)
-took 29 min 55 s on 8 cores and gave the same table and both verdicts, and 35 min 33 s in a second
-clean-clone run (started 02:46, same table); CI's own run of the commit before took 35 min, so the
-30 min aimed at is listed as not yet met (ci_time).
+pixel at every corner and the layout fault) ends SIGNOFF PASS. Earlier clean-clone runs of
+`.ci/run` took 29 min 55 s (started 02:15) and 35 min 33 s (started 02:46), with the same table but
+for that row; CI's own run of the commit before took 35 min, so the 30 min aimed at is listed as
+not yet met (ci_time).
 
-Against the table before this run (the run of 2026-12-20, started 14:48), the benches now hold the
+Against the table before these runs (the run of 2026-12-20, started 14:48), the benches now hold the
 simulator's ground at vsf's level, the reset is held 4 ms and released from a clean edge, and the
 OFF and ON ratios were placed again per corner on the figures that the trapezoidal rule confirms
-(`make solver`, runs/solver.txt). What moved: OFF at tt from 1.93 to 2.18 % and ON from 4.92 to
+(`make solver`, runs/solver.txt; all but ON at ff_hot, 0.071 % apart, solver_on_ff_hot). What moved: OFF at tt from 1.93 to 2.18 % and ON from 4.92 to
 4.38 % (2.00 % at ss_cold and 2.07 % at ff_hot in `make solver`); row 7 from 0.71, 0.64 and
 0.32 % to 0.07, 0.00 and 0.28 % (met); the drift at tt, 70 C, 1.08 V from 8.40 to 4.44 mV, so
 drift_row4 is met (5.93 mV at ff); drift_hot from 12.3 to 11.4 mV; the net current into vfl from
-+4.26 to +3.93 fA; reset settling from 9.19 to 7.75 us at tt (7.06 at ss_cold, 4.64 at ff_hot);
++4.26 to +3.93 fA; reset settling from 9.19 to 7.75 us at tt (7.06 at ss_cold, 4.64 at ff_hot; not confirmed by the
+second setting, which gives 7.85, 5.96 and 4.86 us);
 function_tt from 4 handshakes of either line to 2 OFF handshakes (it now counts by polarity); static power from 112.9 to 114.3 nW. Row 3 gives a figure in
 58 of its 60 runs (34 before): 0.371 % over 28 samples at ss_cold, and at ff_hot one sample fires
 at the search's 0.9 % floor (a hot pixel) while the other 29 give 0.427 %; two ss_cold searches
@@ -132,6 +135,7 @@ at tt and ff but not at ss, 70 C, where row 4 is met by a pixel that cannot fire
 | leakage twin, closed-loop step of charge into its floating node: overshoot | at most 10 | 0.060059 | % | ss_cold | 0.0175 | 0.060059 | met |
 | -6% step at 20 pA: ON requests in the 20 ms of the OFF handshakes | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
 | -6% step after the 100 ms of constant 20 pA at 70 C, 1.08 V: OFF events in 20 ms | at least 1 | 0 | events | ss_cold iph=2e-11 temp=70 vdd=1.08 | 0 | 1 | missed |
+| -6% step after the power-on reset's 10 ms count window at 20 pA: OFF events in 20 ms | at least 1 | 2 | events | tt iph=2e-11 | 2 | 2 | met |
 | photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA: one dominant pole from the follower | at most 150 | 96.144 | Hz | ss_cold iph=2e-11 | 85.469 | 96.144 | met |
 | front-end noise at 20 pA from .noise, 1 Hz to 100 kHz, in contrast rms: at most 1/6 of the OFF distance | at most 0.32 | 0.44754 | % | ss_cold iph=2e-11 | 0.4058 | 0.44754 | missed |
 | preamplifier small-signal gain vpre/vpr at 20 pA | at least 1.8, at most 2.4 | 1.8879 |  | ff_hot | 1.8879 | 2.0805 | met on the schematic |
@@ -178,7 +182,7 @@ the last sign-off run). CI runs `.ci/run`.
 |---|---|
 | cells/ | the five leaves (xschem schematics and symbols) and pixel.spice above them |
 | layout/ | the Magic script of the drawn pixel, the netlist filter for the benches and the picture script |
-| benches/ | one ngspice deck per bench, the shared fixture (photodiode, acknowledge, the simulator's ground) and the array around the pixel (supplies, bias generator, request lines) that the model's block runs share, the operating point of each corner, and the measurement code the decks include (event counts, threshold search, stillness check, ground) |
+| benches/ | one ngspice deck per bench, the shared fixture (photodiode, acknowledge, request lines held up during the reset, the simulator's ground) and the array around the pixel (supplies, bias generator, request lines) that the model's block runs share, the operating point of each corner, and the measurement code the decks include (event counts, threshold search, stillness check, ground) |
 | signoff/ | the configurations (the pixel's rows, and the drawn pixel alone), the locked limits and the list of open items |
 | model/ | the real-number model, its testbench, its block runs and the model bench |
 | runs/ | recorded runs outside CI: the solver comparison, crossed corners, the model's threshold sweep, the datasheet's sweeps |

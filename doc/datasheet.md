@@ -80,7 +80,7 @@ and "model" the real-number model with parameters from block runs. The corners a
 where it says so. Rows that are not met are listed with their reasons under "Open items".
 
 <!-- characteristics: written by doc/datasheet.tcl -->
-From `signoff run signoff/pixel.toml` of 2026-12-21 inside `.ci/run` on a clean clone (started 02:15; the whole `.ci/run` took 29 min 55 s); its table is the same as that of the run started 01:13 that the README names. A blank corner has no row there or gave no figure.
+From `signoff run signoff/pixel.toml` of 2026-12-21 inside `.ci/run` on a clean clone (started 03:27; the whole `.ci/run` took 35 min 24 s); its table is the one in the README. A blank corner has no row there or gave no figure.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -116,6 +116,7 @@ From `signoff run signoff/pixel.toml` of 2026-12-21 inside `.ci/run` on a clean 
 | leakage twin, closed-loop step of charge into its floating node: overshoot | at most 10 | 0.0549 | 0.0601 | 0.0175 | % | extracted layout | met |
 | -6% step at 20 pA: ON requests in the 20 ms of the OFF handshakes | at most 0 | 0 |  |  | events | extracted layout | met |
 | -6% step after the 100 ms of constant 20 pA at 70 C, 1.08 V: OFF events in 20 ms | at least 1 | 1 | 0 | 1 | events | extracted layout | missed |
+| -6% step after the power-on reset's 10 ms count window at 20 pA: OFF events in 20 ms | at least 1 | 2 | 2 | 2 | events | extracted layout | met |
 | photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA: one dominant pole from the follower | at most 150 | 95 | 96.1 | 85.5 | Hz | extracted layout | met |
 | front-end noise at 20 pA from .noise, 1 Hz to 100 kHz, in contrast rms: at most 1/6 of the OFF distance | at most 0.32 | 0.406 | 0.448 | 0.436 | % | extracted layout | missed |
 | preamplifier small-signal gain vpre/vpr at 20 pA | at least 1.8, at most 2.4 | 1.99 | 2.08 | 1.89 |  | schematic | met on the schematic |
