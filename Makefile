@@ -4,7 +4,7 @@ CONFIG ?= signoff/pixel.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all sim demo test signoff layout extracted layout-png crossed model-sweep datasheet mismatch freq window por plots solver
+.PHONY: all sim demo test signoff layout extracted layout-png crossings crossed model-sweep datasheet mismatch freq window por plots solver
 all: netlists layout extracted
 
 PYTHON_EXE ?= /opt/eda/bin/python
@@ -45,6 +45,10 @@ test: netlists
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# rows 2, 4 and 5 at every crossing of supply and temperature, outside CI; results in runs/crossings.txt
+crossings: netlists extracted
+	tclsh runs/crossings.tcl $(SWEEP_JOBS)
 
 # each block's shortest bench at the crossed corners, outside CI; results in runs/crossed.txt
 crossed: netlists extracted

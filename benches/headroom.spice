@@ -20,11 +20,12 @@ let vamp_mv = 1000*vamp
 let vcas_mv = 1000*(v(vcas) - v(vss))
 * preamplifier current, through the Vs source
 let ipre_na = 1e9*i(vvs)
+let vs_mv = 1000*(v(vs) - v(vss))
 * drain-source of the amplifier and of the cascode in UT; 4 UT each keeps both saturated
 let amp_vds_ut = vamp/ut
 let cas_vds_ut = (vpr - vamp)/ut
 * vpr above the 8 UT that the two need together
 let vpr_margin_ut = vpr/ut - 8
-print vds_mv vpr_mv vpd_mv vamp_mv vcas_mv ipre_na amp_vds_ut cas_vds_ut vpr_margin_ut
+print vs_mv vds_mv vpr_mv vpd_mv vamp_mv vcas_mv ipre_na amp_vds_ut cas_vds_ut vpr_margin_ut
 .endc
 .end
