@@ -52,7 +52,7 @@ crossings: netlists extracted
 
 # each block's shortest bench at the crossed corners, outside CI; results in runs/crossed.txt
 crossed: netlists extracted
-	tclsh runs/crossed.tcl
+	tclsh runs/crossed.tcl $(SWEEP_JOBS)
 
 # the model's threshold against photocurrent at each corner, outside CI; results in runs/model_sweep.txt
 model-sweep: netlists extracted

@@ -55,8 +55,13 @@ cbcasp vcasp vss 10p
 cbon vb_on vss 10p
 cboff vb_off vss 10p
 cbrefr vb_refr vss 10p
+* Vs against temperature, as the bias generator sets it from a sensor's reading; vvs carries the
+* preamplifier's current. A B-source in series with Vs made some step and ramp runs at ss stop on
+* "timestep too small", so the sensor's B-source drives only the E-source's control node.
+btemp temp_sense 0 v = temper
 rvs vs vs_src 1k
-vvs vs_src vss {v_s}
+evs vs_src vs_base temp_sense 0 {dvs_dtemp}
+vvs vs_base vss {v_s - dvs_dtemp*t_s}
 
 * request lines: a column's 1 pF and a 100 nA pFET pull-up on the line's own supply
 ibreq vb_req vss 100n

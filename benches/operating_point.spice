@@ -26,6 +26,11 @@
 .param i_refr = {corner_id == 2 ? 1.25n : 0.5n}
 
 * preamplifier source, which sets its current
-* At 20 pA: about 2.4 nA at tt, 70 pA at ss_cold (headroom) and 34 nA at ff_hot (49 nA at 1.32 V),
-* where the wide diodes need the current to stay saturated.
+* v_s holds at the corner's own temperature t_s: at 20 pA about 2.4 nA at tt, 70 pA at ss_cold
+* (headroom) and 34 nA at ff_hot (49 nA at 1.32 V), where the wide diodes need the current to
+* stay saturated. Vs falls by 1.8 mV/K away from t_s (array.spice), because vpr falls about
+* 2.3 mV/K at 20 pA: this keeps the preamplifier's gain between 1.8 and 2.1 at 0 and 70 C on
+* every process.
 .param v_s = {corner_id == 1 ? 0.51 : corner_id == 2 ? 0.26 : 0.34}
+.param t_s = {corner_id == 1 ? 0 : corner_id == 2 ? 70 : 25}
+.param dvs_dtemp = -1.8m

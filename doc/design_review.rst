@@ -144,9 +144,8 @@ open until then. Figures are from the extracted pixel, from the runs named in th
      - High
      - The leak bench steps the light -6 % after its 100 ms of constant light and counts OFF
        events for 20 ms, judged by an own row (at least 1) at row 4's conditions on every
-       process. The crossed corner ss, 1.08 V, 70 C with the ss Vs stays open until Vs follows
-       temperature.
-     - leak (r4_no_leak_event, leak_control); runs/crossed.txt
+       process. With Vs set for the temperature (R30) it fires on every process.
+     - leak (r4_no_leak_event, leak_control); runs/crossings.txt
    * - R19. Two planted faults were lost to the benches: the C2 fault pushed ON past the search's
        ceiling and the missing ON trip voided the OFF figure; the reset-from-request pixel had
        no operating point.
@@ -213,3 +212,8 @@ open until then. Figures are from the extracted pixel, from the runs named in th
      - Low
      - Not yet taken.
      - model bench (open)
+   * - R30. With each process corner's fixed Vs, row 2 failed at tt, 70 C (ramp) and ss, 70 C
+       (steps).
+     - High
+     - Vs falls 1.8 mV/K from each corner's value; rows 2, 4 and 5 met at all twelve crossings.
+     - ``make crossings`` (runs/crossings.txt)

@@ -2,7 +2,8 @@
 
 brume-pixel is the temporal-contrast (DVS) pixel of an event-based calcium-imaging sensor on
 IHP SG13G2. It fires OFF events at about 2 % log-intensity contrast from one 1.2 V supply
-(1.08 to 1.32 V, 0 to 70 C). An in-pixel subthreshold preamplifier, an nFET common-source stage
+(1.08 to 1.32 V, 0 to 70 C, with Vs set for the temperature as in the datasheet's operating
+conditions). An in-pixel subthreshold preamplifier, an nFET common-source stage
 loaded by two diode-connected pFETs, each in a well at its own source, gives a gain of about
 2 = 2 kn/kp ahead of the differencing amplifier. Every offset after it (comparators, reset switch)
 is divided by that gain when referred to contrast. Every block is sg13_lv MOS and cap_cmim; the
@@ -169,7 +170,9 @@ answers, and the model in Icarus and Verilator on parameter files with known ans
 Other targets: `make netlists`, `make layout` (build/layout/pixel.gds), `make extracted` (the
 extracted pixel that the benches simulate), `make sim BENCH=threshold CORNER=ss_cold` (one bench at
 one corner), `make solver` (the threshold bench at the three corners under a second solver
-setting, into runs/solver.txt), `make crossed` (each block's shortest bench at the crossed corners, outside CI, into
+setting, into runs/solver.txt), `make crossings` (rows 2, 4 and 5 at every crossing of supply and
+temperature at tt, ss and ff, with the thresholds beside them, outside CI, into runs/crossings.txt),
+`make crossed` (each block's shortest bench at the crossed corners, outside CI, into
 runs/crossed.txt), `make model-sweep` (the model's threshold against photocurrent, into
 runs/model_sweep.txt), `make freq`, `make mismatch`, `make window` and `make por` (the datasheet's
 sweeps on the pixel, into runs/), `make plots` (the datasheet's pictures), `make layout-png`,
@@ -185,6 +188,6 @@ the last sign-off run). CI runs `.ci/run`.
 | benches/ | one ngspice deck per bench, the shared fixture (photodiode, acknowledge, request lines held up during the reset, the simulator's ground) and the array around the pixel (supplies, bias generator, request lines) that the model's block runs share, the operating point of each corner, and the measurement code the decks include (event counts, threshold search, stillness check, ground) |
 | signoff/ | the configurations (the pixel's rows, and the drawn pixel alone), the locked limits and the list of open items |
 | model/ | the real-number model, its testbench, its block runs and the model bench |
-| runs/ | recorded runs outside CI: the solver comparison, crossed corners, the model's threshold sweep, the datasheet's sweeps |
+| runs/ | recorded runs outside CI: the solver comparison, the rows at the crossings of supply and temperature, crossed corners, the model's threshold sweep, the datasheet's sweeps |
 | tests/ | the test runner, its cases and the planted faults |
 | doc/ | datasheet, design review, design notes, the review table and the preamplifier derivation |

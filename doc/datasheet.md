@@ -2,7 +2,8 @@
 
 brume-pixel is a temporal-contrast (DVS) pixel for an event-based calcium-imaging sensor on IHP
 SG13G2. It reports a fall in log intensity of about 2 % as an OFF request and a rise of about 5 %
-as an ON request, from one 1.2 V supply. A subthreshold photoreceptor gives a voltage in ln I, an
+as an ON request, from one 1.2 V supply (1.08 to 1.32 V, 0 to 70 C, with Vs set for the
+temperature as in the operating conditions). A subthreshold photoreceptor gives a voltage in ln I, an
 in-pixel preamplifier (nFET common source on two diode-connected pFETs, gain 2) and a 15 pA
 follower feed a switched-capacitor differencing amplifier (C1/C2 = 20), and two comparators copy
 the amplifier's input device at other currents, so that each trip lies a current ratio away from
@@ -43,8 +44,9 @@ held for the refractory time after ack falls.
 | photocurrent | 20 to 200 pA specified; the window of one Vs is wider (below) |
 | power-on reset | ack held high for the time below after the supply is up |
 
-The bias currents and Vs are those of the array's bias generator at each corner. The pixel was
-characterised with these values (benches/operating_point.spice):
+The bias currents are those of the array's bias generator at each process corner, at every
+supply and temperature. The pixel was characterised with these values
+(benches/operating_point.spice):
 
 | bias | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -54,7 +56,32 @@ characterised with these values (benches/operating_point.spice):
 | I_diff (differencing amplifier) | 4 nA | 4 nA | 8 nA |
 | I_on / I_off | I_diff/4.6 and 2.16 I_diff | I_diff/4.4 and 2.00 I_diff | I_diff/4.4 and 2.07 I_diff |
 | I_refr | 0.5 nA | 0.5 nA | 1.25 nA |
-| Vs | 0.34 V | 0.51 V | 0.26 V |
+| Vs at the corner's temperature | 0.34 V (25 C) | 0.51 V (0 C) | 0.26 V (70 C) |
+
+Vs must follow temperature. At 20 pA, vpr falls by about 2.3 mV per kelvin, and the
+preamplifier's current is set by vpr - Vs, so a fixed Vs lowers that current about six times from
+0 to 70 C at tt and ff, while the current at which the stage keeps its gain of 2 rises with
+temperature (0.9 nA at tt, 0 C and 6.6 nA at tt, 70 C). The bias generator therefore lowers Vs by
+1.8 mV per kelvin from the value in the table:
+
+    Vs(T) = Vs(T0) - 1.8 mV/K x (T - T0)
+
+where T0 is the temperature given beside Vs(T0). The supply does not enter the rule. It gives:
+
+| process | 0 C | 25 C | 70 C |
+|---|---|---|---|
+| tt | 0.385 V | 0.340 V | 0.259 V |
+| ss | 0.510 V | 0.465 V | 0.384 V |
+| ff | 0.386 V | 0.341 V | 0.260 V |
+
+With these values rows 2 and 5 hold at each of the twelve crossings of 1.08 and 1.32 V with 0 and
+70 C at tt, ss and ff, and row 4 with its positive control at the three crossings of 70 C and 1.08
+V, on the extracted layout (`make crossings`, runs/crossings.txt, run ending 2026-12-21 07:38); the
+step, ramp and leak counts give the same verdicts under the trapezoidal rule. The preamplifier's
+gain there is 1.83 to 2.10, and the stepped OFF threshold is 1.68 to 2.36 % and the ON threshold
+3.92 to 5.91 % at 20 and 200 pA (two of the 24 searches stopped on ngspice's "timestep too small").
+Held at the process corner's value instead, Vs left the preamplifier a gain of 0.95 at tt, 70 C,
+where the -3 % ramp fired nothing, and 0.44 at ss, 70 C, where no 20 pA step fired.
 
 One Vs serves more than two decades of photocurrent. Row 2's four steps (-6 %, +10 %, +1 %
 and -1 %, 20 ms each) on the extracted layout at each corner with that corner's Vs, from 2 pA to
@@ -217,8 +244,5 @@ reason. In short, from the final sign-off run (2026-12-21, started 01:13) on the
 - At ff_hot and 1.32 V the floating node drifts by 11.4 mV in 100 ms against 8 mV, with a net
   current of +3.9 fA, and 3 of 30 mismatch samples fire in the 100 ms.
 - Full-band noise is 0.41 to 0.45 % against 0.32 %.
-- At ss, 1.08 V, 70 C a -6 % step after 100 ms of constant light fires nothing, so row 4 there is
-  met by a pixel that cannot fire; the ss corner's Vs starves the preamplifier at 70 C, and Vs must
-  follow temperature. At ff, 0 C, 1.32 V the preamplifier gain is 1.73 (runs/crossed.txt).
 - Under the trapezoidal rule the ON threshold at ff_hot moves by 0.071 %, more than one search step;
   OFF agrees at every corner (runs/solver.txt).

@@ -647,3 +647,44 @@ shows the same pixel firing at the same conditions. The start-up bench now steps
 (startup_control, at least 1): 2 at tt, ss_cold and ff_hot (`signoff sim signoff/pixel.toml
 startup`, one corner a run, by hand).
 
+
+## Vs at the crossings of supply and temperature
+
+The sign-off runs row 2 at tt, ss_cold and ff_hot alone, and the crossed runs had given every
+crossing its process corner's Vs without running the ramp, 200 pA or the +10 % step there.
+`make crossings` now runs rows 2, 4 and 5 at all twelve crossings of 1.08 and 1.32 V with 0 and
+70 C at tt, ss and ff (runs/crossings.txt). With each process corner's fixed Vs (its first run,
+2026-12-21, 15 min at -j 6) four crossings missed. At tt, 70 C the preamplifier carried 0.69 nA
+at 20 pA (Vs 0.34 V), its gain was 0.95 at 1.08 V and 1.11 at 1.32 V, the stepped OFF threshold
+5.17 and 4.74 %, and the -3 % ramp fired nothing. At ss, 70 C (Vs 0.51 V) the gain was 0.44 and
+0.55 and no 20 pA step fired, nor the ramp, nor row 4's control. At ff, 0 C, 1.32 V (Vs 0.26 V)
+the gain was 1.73 and the ON threshold 6.73 % at 20 pA, but our +10 % step at 200 pA still gave
+one ON event.
+
+The cause is that Vs is fixed while vpr falls about 2.3 mV per kelvin at 20 pA (637.9 mV at tt,
+25 C against 536.4 mV at tt, 70 C, headroom bench). A sweep of Vs from 0.18 to 0.56 V in 20 mV
+steps with the preamplifier bench at every crossing, at 20 and 200 pA (a scratch copy of the
+bench that took Vs as a parameter), gave the range of Vs with a gain of at least 1.8 at both
+currents: 0.31 to 0.44 V at tt, 0 C, 0.22 to 0.28 V at tt, 70 C, 0.44 to 0.56 V at ss, 0 C,
+0.28 to 0.42 V at ss, 70 C, 0.33 to 0.42 V at ff, 0 C and 0.24 to 0.26 V at ff, 70 C (1.08 V;
+1.32 V within 10 mV of these). The centres fall by 1.7 to 2.1 mV/K, and a slope of -1.8 mV/K
+through each corner's own Vs lands inside every range. The bias generator now sets Vs that way
+(benches/operating_point.spice), and the second `make crossings` run (ending 07:38, 20 min at
+-j 8) meets rows 2, 4 with its control, and 5 at every crossing, with gains of 1.83 to 2.10.
+
+The first form of the rule was a B-source in series with Vs. With it, four of the 36 step and
+ramp runs at ss stopped on "timestep too small" (at ss, 0 C, 1.08 V, the same Vs as before).
+The first of those decks ran through with a plain source of the same value, and all four with
+the B-source moved off the path: it now only turns temperature into a voltage on a node of its
+own, which an E-source scales onto Vs. The preamplifier bench's kappa match at ss_cold moved from
+0.16 to 1.39 % with that change of the bias network alone, while its gain stayed at 2.0805: the
+figure's difference of two pA-level currents carries about a percent of numerical error there,
+under its 10 % limit either way.
+
+Under the trapezoidal rule every row's verdict at every crossing is the same, but three of the
+39 step, ramp and leak runs counted one event more: at tt, 0 C, 1.32 V and 20 pA 3 OFF events
+of the -6 % step against 2 and 2 ON events of the +10 % step against 1, and one OFF event more
+of the -6 % step at ss, 0 C, 1.32 V, 200 pA and at ff, 70 C, 1.32 V, 20 pA. A -6 % step covers
+about three OFF thresholds, so its last event turns on a fraction of a percent. Two of the 24 threshold
+searches, at tt, 0 C, 1.08 V and ss, 70 C, 1.32 V at 20 pA, stopped on "timestep too small" in a
+handshake, as row 3's trials do (the follower's node in ngspice, above).
