@@ -217,3 +217,8 @@ open until then. Figures are from the extracted pixel, from the runs named in th
      - High
      - Vs falls 1.8 mV/K from each corner's value; rows 2, 4 and 5 met at all twelve crossings.
      - ``make crossings`` (runs/crossings.txt)
+   * - R31. README and datasheet showed row 3 as not measured, beside a sigma over 29 samples,
+       while a hot pixel misses it at ff_hot.
+     - Medium
+     - Both state row 3 missed at ff_hot.
+     - r3_off_sigma, r3_reset_between, drift_mismatch

@@ -94,13 +94,16 @@ OFF and ON ratios were placed again per corner on the figures that the trapezoid
 drift_row4 is met (5.93 mV at ff); drift_hot from 12.3 to 11.4 mV; the net current into vfl from
 +4.26 to +3.93 fA; reset settling from 9.19 to 7.75 us at tt (7.06 at ss_cold, 4.64 at ff_hot; not confirmed by the
 second setting, which gives 7.85, 5.96 and 4.86 us);
-function_tt from 4 handshakes of either line to 2 OFF handshakes (it now counts by polarity); static power from 112.9 to 114.3 nW. Row 3 gives a figure in
-58 of its 60 runs (34 before): 0.371 % over 28 samples at ss_cold, and at ff_hot one sample fires
-at the search's 0.9 % floor (a hot pixel) while the other 29 give 0.427 %; two ss_cold searches
-still stop on ngspice's "timestep too small" (design notes, "The follower's node in ngspice"). The
+function_tt from 4 handshakes of either line to 2 OFF handshakes (it now counts by polarity); static power from 112.9 to 114.3 nW. Row 3 is missed at
+ff_hot: sample 1 fires at the search's 0.9 % floor, a hot pixel that leaves no reset margin, and
+3 of the 30 samples fire a request within 100 ms of constant light (drift_mismatch). At ss_cold
+two of the 30 searches stop on ngspice's "timestep too small" (design notes, "The follower's node
+in ngspice") and the other 28 give 0.371 %. The
 sign-off now catches all five planted faults, the C2 fault by its OFF threshold (4.70 %) and the
 reset-from-request fault by function_tt (0 handshakes). The leak bench's positive control fires
 at tt and ff but not at ss, 70 C, where row 4 is met by a pixel that cannot fire (leak_control).
+
+The table shows row 3 as not measured because two of its searches stop; row 3 is missed at ff_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|

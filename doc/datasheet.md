@@ -104,7 +104,8 @@ Every figure below comes from the sign-off's own run and names its source. "extr
 Magic's netlist of layout/pixel.tcl with its wiring capacitance, "schematic" the leaf schematics,
 and "model" the real-number model with parameters from block runs. The corners are tt (1.20 V,
 25 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C); a row moves supply and temperature
-where it says so. Rows that are not met are listed with their reasons under "Open items".
+where it says so. Rows that are not met are listed with their reasons under "Open items". The
+table shows row 3 as not measured because two of its searches stop; row 3 is missed at ff_hot.
 
 <!-- characteristics: written by doc/datasheet.tcl -->
 From `signoff run signoff/pixel.toml` of 2026-12-21 inside `.ci/run` on a clean clone (started 03:27; the whole `.ci/run` took 35 min 24 s); its table is the one in the README. A blank corner has no row there or gave no figure.
@@ -174,10 +175,11 @@ The low-frequency gain is 59 to 67 mV of vsf per unit of ln I, about 0.6 mV per 
 Mismatch of the OFF threshold, row 3's search over 30 fixed-seed samples at 1.08 V and 20 pA. The
 histogram is from an earlier run with the benches' ground still at vss (`make mismatch`,
 2026-12-20, runs/mismatch_off.txt, not rerun): on the schematic sigma was 0.320 % at ss_cold and
-0.527 % at ff_hot. The final sign-off run (2026-12-21, started 01:13) gives, on the extracted
-layout, 0.371 % over 28 samples at ss_cold (the other two searches stop on ngspice's "timestep too
-small") and 0.427 % over 29 samples at ff_hot, where sample 1 fires at the search's 0.9 % floor, a
-hot pixel. Row 3 at ff_hot is open (larger C1 units and the twin's balance are planned).
+0.527 % at ff_hot. In the final sign-off run (2026-12-21, started 01:13) on the extracted
+layout, row 3 is missed at ff_hot: sample 1 fires at the search's 0.9 % floor, a hot pixel that
+leaves no reset margin, and 3 of the 30 samples fire a request within 100 ms of constant light.
+At ss_cold two searches stop on ngspice's "timestep too small" and the other 28 samples give
+0.371 %. Larger C1 units and the twin's balance are planned for ff_hot.
 
 ![OFF threshold over mismatch](mismatch_off.png)
 
@@ -237,12 +239,13 @@ own threshold search only to print the difference (row 7).
 The list of open items (signoff/pending) holds every row that is not met, with its figure and
 reason. In short, from the final sign-off run (2026-12-21, started 01:13) on the extracted layout:
 
-- Row 3 (OFF sigma and the reset margin over mismatch) has no figure: 2 of the 60 searches stop on
-  ngspice's "timestep too small" at ss_cold, and at ff_hot one sample fires at the 0.9 % floor. The
-  other samples give 0.371 % (ss_cold, 28) and 0.427 % (ff_hot, 29).
+- Row 3 (OFF sigma and the reset margin over mismatch) is missed at ff_hot: sample 1 fires at the
+  search's 0.9 % floor, a hot pixel that leaves no reset margin, and 3 of the 30 samples fire a
+  request within 100 ms of constant light. At ss_cold 2 of the 30 searches stop on ngspice's
+  "timestep too small" and the other 28 give 0.371 %.
 - The reset settles in 7.75 us at tt, 7.06 us at ss_cold and 4.64 us at ff_hot against 5 us.
 - At ff_hot and 1.32 V the floating node drifts by 11.4 mV in 100 ms against 8 mV, with a net
-  current of +3.9 fA, and 3 of 30 mismatch samples fire in the 100 ms.
+  current of +3.9 fA.
 - Full-band noise is 0.41 to 0.45 % against 0.32 %.
 - Under the trapezoidal rule the ON threshold at ff_hot moves by 0.071 %, more than one search step;
   OFF agrees at every corner (runs/solver.txt).
