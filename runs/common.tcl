@@ -27,3 +27,19 @@ proc run_queue {queue jobs start finish} {
         {*}$finish $chan {*}$item
     }
 }
+
+# One run of a signoff sim folder again in DIR with OPTIONS (an .options line) after the sign-off's
+# own, from its deck, cells and start-up file; returns the pipe of its ngspice
+proc rerun_with {run spiceinit dir options} {
+    file delete -force $dir
+    file mkdir $dir
+    file copy -force [file join $run cells.spice] $dir
+    file copy -force $spiceinit $dir
+    set deck [slurp [file join $run run.sp]]
+    set at [string first "\n.control" $deck]
+    if {$at < 0} { error "no .control in [file join $run run.sp]" }
+    set fh [open [file join $dir run.sp] w]
+    puts -nonewline $fh "[string range $deck 0 $at]$options\n[string range $deck [expr {$at + 1}] end]"
+    close $fh
+    return [open [list | sh -c "cd [file normalize $dir] && ngspice -b run.sp > run.log 2>&1; true"] r]
+}

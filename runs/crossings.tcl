@@ -54,19 +54,8 @@ foreach {name bench} {rows steps rows ramp leak leak} {
 }
 proc start {name bench folder} {
     global out second
-    set run [file join $out $name spec $bench $folder]
-    set dir [file join $out second $bench $folder]
-    file delete -force $dir
-    file mkdir $dir
-    file copy -force [file join $run cells.spice] $dir
-    file copy -force [file join $out $name spice .spiceinit] $dir
-    set deck [slurp [file join $run run.sp]]
-    set at [string first "\n.control" $deck]
-    if {$at < 0} { error "no .control in [file join $run run.sp]" }
-    set fh [open [file join $dir run.sp] w]
-    puts -nonewline $fh "[string range $deck 0 $at]$second\n[string range $deck [expr {$at + 1}] end]"
-    close $fh
-    return [open [list | sh -c "cd [file normalize $dir] && ngspice -b run.sp > run.log 2>&1; true"] r]
+    return [rerun_with [file join $out $name spec $bench $folder] [file join $out $name spice .spiceinit] \
+                [file join $out second $bench $folder] $second]
 }
 proc finish {chan args} { catch {close $chan} }
 if {!$table_only} {

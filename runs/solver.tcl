@@ -44,20 +44,8 @@ puts $text
 # the same decks again with the second setting after the sign-off's options
 proc start {corner} {
     global out second
-    set run [file join $out benches spec threshold ${corner}_iph_2e-11]
-    set dir [file join $out second $corner]
-    file mkdir $dir
-    foreach name {cells.spice} {
-        file copy -force [file join $run $name] $dir
-    }
-    file copy -force [file join $out benches spice .spiceinit] $dir
-    set deck [slurp [file join $run run.sp]]
-    set at [string first "\n.control" $deck]
-    if {$at < 0} { error "no .control in [file join $run run.sp]" }
-    set fh [open [file join $dir run.sp] w]
-    puts -nonewline $fh "[string range $deck 0 $at]$second\n[string range $deck [expr {$at + 1}] end]"
-    close $fh
-    return [open [list | sh -c "cd [file normalize $dir] && ngspice -b run.sp > run.log 2>&1; true"] r]
+    return [rerun_with [file join $out benches spec threshold ${corner}_iph_2e-11] \
+                [file join $out benches spice .spiceinit] [file join $out second $corner] $second]
 }
 proc finish {chan corner} {
     catch {close $chan}
