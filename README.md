@@ -34,10 +34,12 @@ each with the kit's 55 mOhm in series, and with vsf 1 V above the simulator's gr
 of those 18 S terms is as large as the follower's own sub-pA currents, so every threshold moved
 with the solver. Every transient bench therefore moves vss down by vsf's level from its own
 operating point, so that vsf sits at the simulator's 0 V (benches/fixture.spice,
-benches/ground.spice), and reads its nets against vss; the threshold bench is confirmed under a
-second solver setting by `make solver` (runs/solver.txt). The design notes ("Fifth step: figures
-the solver cannot move") record each setting tried, and the stops on "timestep too small" that
-about one threshold search in twenty still meets at an edge.
+benches/ground.spice), and reads its nets against vss. `make solver` runs the threshold bench
+again under a second solver setting (runs/solver.txt); with Vs set for the temperature its
+trapezoidal runs stop in a handshake at tt and ss_cold and differ by two search steps at ff_hot, so
+the thresholds are not confirmed there (solver_second on signoff/pending). The design notes
+("Fifth step: figures the solver cannot move") record each setting tried, and the stops on
+"timestep too small" that about one threshold search in ten to twenty still meets at an edge.
 
 The pixel is drawn in one Magic script, layout/pixel.tcl, with the kit's device generators: a
 cell of 1983 um2 on a 44.74 x 45 um pitch, with the front end, the matched core (differencing amplifier,
@@ -69,41 +71,36 @@ with its source and run, the curves and the model.
 ## Results
 
 The table below is spec/table.md of the run `signoff run signoff/pixel.toml` inside `.ci/run` on a
-clean clone of 2026-12-21 (started 03:27, the whole `.ci/run` 35 min 24 s on 8 cores), copied here
-unchanged. It is the table of the run started 01:13 that the figures below compare, with one row
-more (startup_control, the start-up row's positive control, added after that run). Every figure comes from the
-extracted layout: Magic's netlist of layout/pixel.tcl with its wiring capacitance, less the shorted
-MIM dummies (make extracted), at the worst of the three corners (tt; ss_cold: ss, 1.08 V, 0 C;
-ff_hot: ff, 1.32 V, 70 C) unless the row names fewer. The two preamplifier rows say "on the
-schematic" because their bench measures the slope factors on side copies of the preamp leaf; their
-gain is the extracted pixel's. The model rows come from the real-number model, whose parameters come
-from block runs on the leaf schematics with the extracted wiring (datasheet, "Model"). Every row the
-run missed is on signoff/pending, which gives each with its figure and reason. The run ends SIGNOFF
-OPEN. `signoff run signoff/pixel_drawn.toml` (DRC, LVS, extraction, the main function on the drawn
-pixel at every corner and the layout fault) ends SIGNOFF PASS. Earlier clean-clone runs of
-`.ci/run` took 29 min 55 s (started 02:15) and 35 min 33 s (started 02:46), with the same table but
-for that row; CI's own run of the commit before took 35 min, so the 30 min aimed at is listed as
-not yet met (ci_time).
+clean clone of 8e418b9 (2026-12-21, started 08:03, the whole `.ci/run` 39 min 27 s on 8 cores),
+copied here unchanged. Every figure comes from the extracted layout: Magic's netlist of
+layout/pixel.tcl with its wiring capacitance, less the shorted MIM dummies (make extracted), at the
+worst of the three corners (tt; ss_cold: ss, 1.08 V, 0 C; ff_hot: ff, 1.32 V, 70 C) unless the row
+names fewer. The two preamplifier rows say "on the schematic" because their bench measures the
+slope factors on side copies of the preamp leaf; their gain is the extracted pixel's. The model
+rows come from the real-number model, whose parameters come from block runs on the leaf schematics
+with the extracted wiring (datasheet, "Model"). Every row the run missed is on signoff/pending,
+which gives each with its figure and reason. The run ends SIGNOFF OPEN. `signoff run
+signoff/pixel_drawn.toml` (DRC, LVS, extraction, the main function on the drawn pixel at every
+corner and the layout fault) ends SIGNOFF PASS. The 30 min that CI aims at is listed as not yet
+met (ci_time).
 
-Against the table before these runs (the run of 2026-12-20, started 14:48), the benches now hold the
-simulator's ground at vsf's level, the reset is held 4 ms and released from a clean edge, and the
-OFF and ON ratios were placed again per corner on the figures that the trapezoidal rule confirms
-(`make solver`, runs/solver.txt; all but ON at ff_hot, 0.071 % apart, solver_on_ff_hot). What moved: OFF at tt from 1.93 to 2.18 % and ON from 4.92 to
-4.38 % (2.00 % at ss_cold and 2.07 % at ff_hot in `make solver`); row 7 from 0.71, 0.64 and
-0.32 % to 0.07, 0.00 and 0.28 % (met); the drift at tt, 70 C, 1.08 V from 8.40 to 4.44 mV, so
-drift_row4 is met (5.93 mV at ff); drift_hot from 12.3 to 11.4 mV; the net current into vfl from
-+4.26 to +3.93 fA; reset settling from 9.19 to 7.75 us at tt (7.06 at ss_cold, 4.64 at ff_hot; not confirmed by the
-second setting, which gives 7.85, 5.96 and 4.86 us);
-function_tt from 4 handshakes of either line to 2 OFF handshakes (it now counts by polarity); static power from 112.9 to 114.3 nW. Row 3 is missed at
-ff_hot: sample 1 fires at the search's 0.9 % floor, a hot pixel that leaves no reset margin, and
-3 of the 30 samples fire a request within 100 ms of constant light (drift_mismatch). At ss_cold
-two of the 30 searches stop on ngspice's "timestep too small" (design notes, "The follower's node
-in ngspice") and the other 28 give 0.371 %. The
-sign-off now catches all five planted faults, the C2 fault by its OFF threshold (4.70 %) and the
-reset-from-request fault by function_tt (0 handshakes). The leak bench's positive control fires
-at tt and ff but not at ss, 70 C, where row 4 is met by a pixel that cannot fire (leak_control).
+Against the table before this run (the clean-clone run of 2026-12-21 started 03:27), Vs now
+follows temperature (datasheet, "Operating conditions"), which changes the rows that run at 70 C
+on tt and ss. Row 4's positive control now fires 2 OFF events at ss, 70 C, 1.08 V, where it fired
+none, so row 4 there is no longer met by a pixel that cannot fire, and the drift at tt, 70 C,
+1.08 V went from 4.44 to 3.52 mV. Every other figure moved with the form of the bias network
+alone (Vs keeps its value at each corner's own temperature), within ngspice's spread at this
+pixel's gigaohm nodes: reset settling from 7.75, 7.06 and 4.64 us to 7.57, 6.56 and 4.86 us at tt,
+ss_cold and ff_hot, row 7 at ff_hot from 0.28 to 0.14 %, the preamplifier's kappa match at ss_cold
+from 0.16 to 1.39 %, and the drift at ff, 70 C, 1.08 V from 5.93 to 5.79 mV (design notes, "Vs at
+the crossings of supply and temperature"). Row 3 is missed at ff_hot: sample 1 fires at the
+search's 0.9 % floor, a hot pixel that leaves no reset margin, and 3 of the 30 samples fire a
+request within 100 ms of constant light (drift_mismatch). At ss_cold 5 of the 30 searches stop on
+ngspice's "timestep too small" (design notes, "The follower's node in ngspice") and the other 25
+give 0.341 %. The sign-off catches all five planted faults. Rows 2, 4 and 5 at the twelve
+crossings of supply and temperature are in runs/crossings.txt (`make crossings`).
 
-The table shows row 3 as not measured because two of its searches stop; row 3 is missed at ff_hot.
+The table shows row 3 as not measured because some of its searches stop; row 3 is missed at ff_hot.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -119,33 +116,33 @@ The table shows row 3 as not measured because two of its searches stop; row 3 is
 | OFF threshold sigma over mismatch samples | at most 0.5 |  | % |  |  |  | not measured |
 | settled reset level inside both comparator thresholds, least margin of every sample | at least 0 |  | mV |  |  |  | not measured |
 | events in the 100 ms after reset under constant 20 pA, 70 C, 1.08 V | at most 0 | 0 | events | tt iph=2e-11 temp=70 vdd=1.08 | 0 | 0 | met |
-| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA | at least 30 | 85.469 | Hz | ff_hot iph=2e-11 | 85.469 | 96.144 | met |
-| photoreceptor step at 200 pA: overshoot (stability of the photoreceptor loop) | at most 10 | 6.1599 | % | ss_cold iph=2e-10 | 2.3473e-05 | 6.1599 | met |
+| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA | at least 30 | 85.395 | Hz | ff_hot iph=2e-11 | 85.395 | 96.134 | met |
+| photoreceptor step at 200 pA: overshoot (stability of the photoreceptor loop) | at most 10 | 6.1599 | % | ss_cold iph=2e-10 | 2.4159e-05 | 6.1599 | met |
 | preamplifier nFET drain-source voltage, least of 20 pA and 200 pA | at least 100 | 153.88 | mV | ss_cold iph=2e-10 | 153.88 | 290.1 | met |
-| static supply power at 20 pA | at most 170 | 114.29 | nW | tt iph=2e-11 | 114.29 | 114.29 | met |
-| model OFF threshold minus transistor OFF threshold, magnitude, at 20 pA | at most 0.3 | 0.2843 | % | ff_hot iph=2e-11 | 0 | 0.2843 | met on the schematic |
+| static supply power at 20 pA | at most 170 | 114.3 | nW | tt iph=2e-11 | 114.3 | 114.3 | met |
+| model OFF threshold minus transistor OFF threshold, magnitude, at 20 pA | at most 0.3 | 0.1421 | % | ff_hot iph=2e-11 | 0 | 0.1421 | met on the schematic |
 | -6% step at 20 pA: complete four-phase handshakes | at least 1 | 2 | events | tt iph=2e-11 | 2 | 2 | met |
-| differencing amplifier, closed-loop step: overshoot | at most 10 | 0.047654 | % | ff_hot | 0.00087738 | 0.047654 | met |
+| differencing amplifier, closed-loop step: overshoot | at most 10 | 0.048435 | % | ff_hot | 0.00075942 | 0.048435 | met |
 | requests in the 10 ms after the power-on reset, at 20 pA | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
 | OFF threshold sigma over mismatch samples (stretch) | at most 0.35 |  | % |  |  |  | not measured (stretch) |
-| front-end noise at 20 pA from .noise, 1 to 100 Hz, in contrast rms (stretch) | at most 0.3 | 0.29399 | % | ss_cold iph=2e-11 | 0.26146 | 0.29399 | met (stretch) |
-| vdiff within 1 mV of its reset level after an OFF event's reset closes the switch | at most 5 | 7.7536 | us | tt iph=2e-11 | 4.6409 | 7.7536 | missed |
-| net current into the floating node over 100 ms from reset, + toward ON | at least -2.8, at most 0.9 | 3.9305 | fA | ff_hot iph=2e-11 vdd=1.32 | 2.0393 | 3.9305 | missed |
-| largest move of vdiff in the 100 ms after reset, constant 20 pA, 70 C, 1.08 V | at most 8 | 5.9341 | mV | ff_hot iph=2e-11 temp=70 vdd=1.08 | 2.1617 | 5.9341 | met |
-| largest move of vdiff in the 100 ms after reset, constant 20 pA | at most 8 | 11.438 | mV | ff_hot iph=2e-11 | 11.438 | 11.438 | missed |
-| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 59.791 | mV | ff_hot iph=2e-11 temp=70 vdd=1.08 | 59.791 | 139.73 | met |
-| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 60.495 | mV | ff_hot iph=2e-11 | 60.495 | 60.495 | met |
+| front-end noise at 20 pA from .noise, 1 to 100 Hz, in contrast rms (stretch) | at most 0.3 | 0.29393 | % | ss_cold iph=2e-11 | 0.26146 | 0.29393 | met (stretch) |
+| vdiff within 1 mV of its reset level after an OFF event's reset closes the switch | at most 5 | 7.5663 | us | tt iph=2e-11 | 4.8563 | 7.5663 | missed |
+| net current into the floating node over 100 ms from reset, + toward ON | at least -2.8, at most 0.9 | 3.9107 | fA | ff_hot iph=2e-11 vdd=1.32 | 1.99 | 3.9107 | missed |
+| largest move of vdiff in the 100 ms after reset, constant 20 pA, 70 C, 1.08 V | at most 8 | 5.7908 | mV | ff_hot iph=2e-11 temp=70 vdd=1.08 | 2.0892 | 5.7908 | met |
+| largest move of vdiff in the 100 ms after reset, constant 20 pA | at most 8 | 11.381 | mV | ff_hot iph=2e-11 | 11.381 | 11.381 | missed |
+| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 59.829 | mV | ff_hot iph=2e-11 temp=70 vdd=1.08 | 59.829 | 139.68 | met |
+| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 60.494 | mV | ff_hot iph=2e-11 | 60.494 | 60.494 | met |
 | largest move of vdiff in the 100 ms after reset, every mismatch sample | at most 8 |  | mV |  |  |  | not measured |
-| leakage twin, closed-loop step of charge into its floating node: overshoot | at most 10 | 0.060059 | % | ss_cold | 0.0175 | 0.060059 | met |
+| leakage twin, closed-loop step of charge into its floating node: overshoot | at most 10 | 0.060097 | % | ss_cold | 0.017397 | 0.060097 | met |
 | -6% step at 20 pA: ON requests in the 20 ms of the OFF handshakes | at most 0 | 0 | events | tt iph=2e-11 | 0 | 0 | met |
-| -6% step after the 100 ms of constant 20 pA at 70 C, 1.08 V: OFF events in 20 ms | at least 1 | 0 | events | ss_cold iph=2e-11 temp=70 vdd=1.08 | 0 | 1 | missed |
+| -6% step after the 100 ms of constant 20 pA at 70 C, 1.08 V: OFF events in 20 ms | at least 1 | 1 | events | ff_hot iph=2e-11 temp=70 vdd=1.08 | 1 | 2 | met |
 | -6% step after the power-on reset's 10 ms count window at 20 pA: OFF events in 20 ms | at least 1 | 2 | events | tt iph=2e-11 | 2 | 2 | met |
-| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA: one dominant pole from the follower | at most 150 | 96.144 | Hz | ss_cold iph=2e-11 | 85.469 | 96.144 | met |
-| front-end noise at 20 pA from .noise, 1 Hz to 100 kHz, in contrast rms: at most 1/6 of the OFF distance | at most 0.32 | 0.44754 | % | ss_cold iph=2e-11 | 0.4058 | 0.44754 | missed |
+| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA: one dominant pole from the follower | at most 150 | 96.134 | Hz | ss_cold iph=2e-11 | 85.395 | 96.134 | met |
+| front-end noise at 20 pA from .noise, 1 Hz to 100 kHz, in contrast rms: at most 1/6 of the OFF distance | at most 0.32 | 0.44776 | % | ss_cold iph=2e-11 | 0.40583 | 0.44776 | missed |
 | preamplifier small-signal gain vpre/vpr at 20 pA | at least 1.8, at most 2.4 | 1.8879 |  | ff_hot | 1.8879 | 2.0805 | met on the schematic |
-| simulated preamplifier gain against kn (1/kp1 + 1/kp2) from the same devices | at most 10 | 0.55523 | % | tt | 0.16479 | 0.55523 | met on the schematic |
+| simulated preamplifier gain against kn (1/kp1 + 1/kp2) from the same devices | at most 10 | 1.3931 | % | ss_cold | 0.47141 | 1.3931 | met on the schematic |
 | vpr above the 8 UT that the photoreceptor's amplifier and cascode need, at 20 and 200 pA | at least 8 | 10.243 | UT | ff_hot iph=2e-11 vdd=1.08 | 10.243 | 13.644 | met |
-| model OFF threshold from the block runs (trip distance over front-end and differencing gain) at 20 pA | at most 3 | 2.0727 | % | tt iph=2e-11 | 2.0727 | 2.0727 | met on the schematic |
+| model OFF threshold from the block runs (trip distance over front-end and differencing gain) at 20 pA | at most 3 | 2.0835 | % | tt iph=2e-11 | 2.0835 | 2.0835 | met on the schematic |
 
 ## Tools
 

@@ -105,10 +105,10 @@ Magic's netlist of layout/pixel.tcl with its wiring capacitance, "schematic" the
 and "model" the real-number model with parameters from block runs. The corners are tt (1.20 V,
 25 C), ss_cold (ss, 1.08 V, 0 C) and ff_hot (ff, 1.32 V, 70 C); a row moves supply and temperature
 where it says so. Rows that are not met are listed with their reasons under "Open items". The
-table shows row 3 as not measured because two of its searches stop; row 3 is missed at ff_hot.
+table shows row 3 as not measured because some of its searches stop; row 3 is missed at ff_hot.
 
 <!-- characteristics: written by doc/datasheet.tcl -->
-From `signoff run signoff/pixel.toml` of 2026-12-21 inside `.ci/run` on a clean clone (started 03:27; the whole `.ci/run` took 35 min 24 s); its table is the one in the README. A blank corner has no row there or gave no figure.
+From `signoff run signoff/pixel.toml` of 2026-12-21 inside `.ci/run` on a clean clone of 8e418b9 (started 08:03; the whole `.ci/run` took 39 min 27 s); its table is the one in the README. A blank corner has no row there or gave no figure.
 
 | Parameter | Limit | tt | ss_cold | ff_hot | Unit | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -124,33 +124,33 @@ From `signoff run signoff/pixel.toml` of 2026-12-21 inside `.ci/run` on a clean 
 | OFF threshold sigma over mismatch samples | at most 0.5 |  |  |  | % | extracted layout | not measured |
 | settled reset level inside both comparator thresholds, least margin of every sample | at least 0 |  |  |  | mV | extracted layout | not measured |
 | events in the 100 ms after reset under constant 20 pA, 70 C, 1.08 V | at most 0 | 0 | 0 | 0 | events | extracted layout | met |
-| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA | at least 30 | 95 | 96.1 | 85.5 | Hz | extracted layout | met |
-| photoreceptor step at 200 pA: overshoot (stability of the photoreceptor loop) | at most 10 | 0.0719 | 6.16 | 2.35e-5 | % | extracted layout | met |
+| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA | at least 30 | 95 | 96.1 | 85.4 | Hz | extracted layout | met |
+| photoreceptor step at 200 pA: overshoot (stability of the photoreceptor loop) | at most 10 | 0.0719 | 6.16 | 2.42e-5 | % | extracted layout | met |
 | preamplifier nFET drain-source voltage, least of 20 pA and 200 pA | at least 100 |  | 154 to 290 |  | mV | extracted layout | met |
 | static supply power at 20 pA | at most 170 | 114 |  |  | nW | extracted layout | met |
-| model OFF threshold minus transistor OFF threshold, magnitude, at 20 pA | at most 0.3 | 0.0711 | 0 | 0.284 | % | model against extracted layout | met on the schematic |
+| model OFF threshold minus transistor OFF threshold, magnitude, at 20 pA | at most 0.3 | 0.0711 | 0 | 0.142 | % | model against extracted layout | met on the schematic |
 | -6% step at 20 pA: complete four-phase handshakes | at least 1 | 2 |  |  | events | extracted layout | met |
-| differencing amplifier, closed-loop step: overshoot | at most 10 | 0.000877 | 0.0027 | 0.0477 | % | extracted layout | met |
+| differencing amplifier, closed-loop step: overshoot | at most 10 | 0.000759 | 0.0015 | 0.0484 | % | extracted layout | met |
 | requests in the 10 ms after the power-on reset, at 20 pA | at most 0 | 0 | 0 | 0 | events | extracted layout | met |
 | OFF threshold sigma over mismatch samples (stretch) | at most 0.35 |  |  |  | % | extracted layout | not measured (stretch) |
 | front-end noise at 20 pA from .noise, 1 to 100 Hz, in contrast rms (stretch) | at most 0.3 | 0.261 | 0.294 | 0.29 | % | extracted layout | met (stretch) |
-| vdiff within 1 mV of its reset level after an OFF event's reset closes the switch | at most 5 | 7.75 | 7.06 | 4.64 | us | extracted layout | missed |
-| net current into the floating node over 100 ms from reset, + toward ON | at least -2.8, at most 0.9 |  |  | 2.04 to 3.93 | fA | extracted layout | missed |
-| largest move of vdiff in the 100 ms after reset, constant 20 pA, 70 C, 1.08 V | at most 8 | 4.44 | 2.16 | 5.93 | mV | extracted layout | met |
+| vdiff within 1 mV of its reset level after an OFF event's reset closes the switch | at most 5 | 7.57 | 6.56 | 4.86 | us | extracted layout | missed |
+| net current into the floating node over 100 ms from reset, + toward ON | at least -2.8, at most 0.9 |  |  | 1.99 to 3.91 | fA | extracted layout | missed |
+| largest move of vdiff in the 100 ms after reset, constant 20 pA, 70 C, 1.08 V | at most 8 | 3.52 | 2.09 | 5.79 | mV | extracted layout | met |
 | largest move of vdiff in the 100 ms after reset, constant 20 pA | at most 8 |  |  | 11.4 | mV | extracted layout | missed |
-| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 91.6 | 140 | 59.8 | mV | extracted layout | met |
+| least distance of the twin's output to the edge of its range over the 100 ms | at least 50 | 91.5 | 140 | 59.8 | mV | extracted layout | met |
 | least distance of the twin's output to the edge of its range over the 100 ms | at least 50 |  |  | 60.5 | mV | extracted layout | met |
 | largest move of vdiff in the 100 ms after reset, every mismatch sample | at most 8 |  |  |  | mV | extracted layout | not measured |
-| leakage twin, closed-loop step of charge into its floating node: overshoot | at most 10 | 0.0549 | 0.0601 | 0.0175 | % | extracted layout | met |
+| leakage twin, closed-loop step of charge into its floating node: overshoot | at most 10 | 0.0548 | 0.0601 | 0.0174 | % | extracted layout | met |
 | -6% step at 20 pA: ON requests in the 20 ms of the OFF handshakes | at most 0 | 0 |  |  | events | extracted layout | met |
-| -6% step after the 100 ms of constant 20 pA at 70 C, 1.08 V: OFF events in 20 ms | at least 1 | 1 | 0 | 1 | events | extracted layout | missed |
+| -6% step after the 100 ms of constant 20 pA at 70 C, 1.08 V: OFF events in 20 ms | at least 1 | 2 | 2 | 1 | events | extracted layout | met |
 | -6% step after the power-on reset's 10 ms count window at 20 pA: OFF events in 20 ms | at least 1 | 2 | 2 | 2 | events | extracted layout | met |
-| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA: one dominant pole from the follower | at most 150 | 95 | 96.1 | 85.5 | Hz | extracted layout | met |
+| photocurrent to differencing-amplifier input, -3 dB, .ac at 20 pA: one dominant pole from the follower | at most 150 | 95 | 96.1 | 85.4 | Hz | extracted layout | met |
 | front-end noise at 20 pA from .noise, 1 Hz to 100 kHz, in contrast rms: at most 1/6 of the OFF distance | at most 0.32 | 0.406 | 0.448 | 0.436 | % | extracted layout | missed |
 | preamplifier small-signal gain vpre/vpr at 20 pA | at least 1.8, at most 2.4 | 1.99 | 2.08 | 1.89 |  | schematic | met on the schematic |
-| simulated preamplifier gain against kn (1/kp1 + 1/kp2) from the same devices | at most 10 | 0.555 | 0.165 | 0.472 | % | schematic | met on the schematic |
+| simulated preamplifier gain against kn (1/kp1 + 1/kp2) from the same devices | at most 10 | 0.508 | 1.39 | 0.471 | % | schematic | met on the schematic |
 | vpr above the 8 UT that the photoreceptor's amplifier and cascode need, at 20 and 200 pA | at least 8 |  |  | 10.2 to 13.6 | UT | extracted layout | met |
-| model OFF threshold from the block runs (trip distance over front-end and differencing gain) at 20 pA | at most 3 | 2.07 |  |  | % | model (block runs) | met on the schematic |
+| model OFF threshold from the block runs (trip distance over front-end and differencing gain) at 20 pA | at most 3 | 2.08 |  |  | % | model (block runs) | met on the schematic |
 <!-- end of characteristics -->
 
 ## Curves
@@ -175,11 +175,11 @@ The low-frequency gain is 59 to 67 mV of vsf per unit of ln I, about 0.6 mV per 
 Mismatch of the OFF threshold, row 3's search over 30 fixed-seed samples at 1.08 V and 20 pA. The
 histogram is from an earlier run with the benches' ground still at vss (`make mismatch`,
 2026-12-20, runs/mismatch_off.txt, not rerun): on the schematic sigma was 0.320 % at ss_cold and
-0.527 % at ff_hot. In the final sign-off run (2026-12-21, started 01:13) on the extracted
+0.527 % at ff_hot. In the sign-off run of 2026-12-21 (started 08:03) on the extracted
 layout, row 3 is missed at ff_hot: sample 1 fires at the search's 0.9 % floor, a hot pixel that
 leaves no reset margin, and 3 of the 30 samples fire a request within 100 ms of constant light.
-At ss_cold two searches stop on ngspice's "timestep too small" and the other 28 samples give
-0.371 %. Larger C1 units and the twin's balance are planned for ff_hot.
+At ss_cold 5 searches stop on ngspice's "timestep too small" and the other 25 samples give
+0.341 %. Larger C1 units and the twin's balance are planned for ff_hot.
 
 ![OFF threshold over mismatch](mismatch_off.png)
 
@@ -209,18 +209,18 @@ From the model bench of the same run, at 20 pA.
 | figure | tt | ss_cold | ff_hot | unit | meaning |
 |---|---|---|---|---|---|
 | front_end_gain_mv | 67.29 | 59.15 | 64.75 | mV | front-end gain to vsf, per unit of ln I |
-| front_end_band_hz | 94.5 | 95.87 | 85.2 | Hz | front-end band, -3 dB |
-| diff_gain_off | 19.51 | 19.33 | 18.64 |  | differencing gain, vdiff over vsf, toward OFF |
-| diff_gain_on | 19.3 | 19.38 | 18.17 |  | differencing gain, vdiff over vsf, toward ON |
-| trip_off_mv | 27.22 | 22.65 | 20.29 | mV | reset level to the OFF trip |
-| trip_on_mv | 58.28 | 53.35 | 72.72 | mV | reset level to the ON trip |
-| leak_mv_per_s | 18.15 | 5.255 | 95.7 | mV/s | drift of vdiff after the reset, + toward ON |
-| refractory_us | 69.73 | 83.68 | 12.64 | us | ack falling to the reset's release |
-| theta_off_pct | 2.0727 | 1.9806 | 1.681 | % | OFF threshold, trip over gain |
-| theta_on_pct | 4.4875 | 4.6536 | 6.1809 | % | ON threshold, trip over gain |
-| off_model_pct | 2.1086 | 2.002 | 1.7887 | % | the model's OFF threshold, searched as the pixel's |
+| front_end_band_hz | 94.22 | 95.67 | 85.13 | Hz | front-end band, -3 dB |
+| diff_gain_off | 19.51 | 19.31 | 18.69 |  | differencing gain, vdiff over vsf, toward OFF |
+| diff_gain_on | 19.3 | 19.38 | 18.15 |  | differencing gain, vdiff over vsf, toward ON |
+| trip_off_mv | 27.36 | 22.68 | 21.87 | mV | reset level to the OFF trip |
+| trip_on_mv | 58.14 | 53.32 | 71.14 | mV | reset level to the ON trip |
+| leak_mv_per_s | 18.72 | 5.595 | 94.55 | mV/s | drift of vdiff after the reset, + toward ON |
+| refractory_us | 66.49 | 83.68 | 13.06 | us | ack falling to the reset's release |
+| theta_off_pct | 2.0835 | 1.9856 | 1.8073 | % | OFF threshold, trip over gain |
+| theta_on_pct | 4.4763 | 4.6508 | 6.0548 | % | ON threshold, trip over gain |
+| off_model_pct | 2.1086 | 2.002 | 1.9309 | % | the model's OFF threshold, searched as the pixel's |
 | off_pixel_pct | 2.1797 | 2.002 | 2.073 | % | the extracted pixel's OFF threshold, same search |
-| off_error_pct | 0.0711 | 0.0 | 0.2843 | % | row 7: the difference |
+| off_error_pct | 0.0711 | 0.0 | 0.1421 | % | row 7: the difference |
 <!-- end of model figures -->
 
     iverilog -g2012 -o pixel.vvp model/pixel_model.sv model/pixel_model_tb.sv
@@ -237,15 +237,16 @@ own threshold search only to print the difference (row 7).
 ## Open items
 
 The list of open items (signoff/pending) holds every row that is not met, with its figure and
-reason. In short, from the final sign-off run (2026-12-21, started 01:13) on the extracted layout:
+reason. In short, from the sign-off run of 2026-12-21 (started 08:03) on the extracted layout:
 
 - Row 3 (OFF sigma and the reset margin over mismatch) is missed at ff_hot: sample 1 fires at the
   search's 0.9 % floor, a hot pixel that leaves no reset margin, and 3 of the 30 samples fire a
-  request within 100 ms of constant light. At ss_cold 2 of the 30 searches stop on ngspice's
-  "timestep too small" and the other 28 give 0.371 %.
-- The reset settles in 7.75 us at tt, 7.06 us at ss_cold and 4.64 us at ff_hot against 5 us.
+  request within 100 ms of constant light. At ss_cold 5 of the 30 searches stop on ngspice's
+  "timestep too small" and the other 25 give 0.341 %.
+- The reset settles in 7.57 us at tt, 6.56 us at ss_cold and 4.86 us at ff_hot against 5 us.
 - At ff_hot and 1.32 V the floating node drifts by 11.4 mV in 100 ms against 8 mV, with a net
   current of +3.9 fA.
 - Full-band noise is 0.41 to 0.45 % against 0.32 %.
-- Under the trapezoidal rule the ON threshold at ff_hot moves by 0.071 %, more than one search step;
-  OFF agrees at every corner (runs/solver.txt).
+- The thresholds are not confirmed by the second solver setting (runs/solver.txt): under the
+  trapezoidal rule the searches at tt and ss_cold stop in a handshake on "timestep too small", and
+  at ff_hot OFF and ON each move by 0.071 %, two search steps.

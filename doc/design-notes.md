@@ -672,14 +672,23 @@ through each corner's own Vs lands inside every range. The bias generator now se
 (benches/operating_point.spice), and the second `make crossings` run (ending 07:38, 20 min at
 -j 8) meets rows 2, 4 with its control, and 5 at every crossing, with gains of 1.83 to 2.10.
 
-The first form of the rule was a B-source in series with Vs. With it, four of the 36 step and
-ramp runs at ss stopped on "timestep too small" (at ss, 0 C, 1.08 V, the same Vs as before).
-The first of those decks ran through with a plain source of the same value, and all four with
-the B-source moved off the path: it now only turns temperature into a voltage on a node of its
-own, which an E-source scales onto Vs. The preamplifier bench's kappa match at ss_cold moved from
-0.16 to 1.39 % with that change of the bias network alone, while its gain stayed at 2.0805: the
-figure's difference of two pA-level currents carries about a percent of numerical error there,
-under its 10 % limit either way.
+The rule's form in the bench mattered to ngspice, though not to the circuit. Three forms were run:
+
+| form of the Vs source | what stopped or moved |
+|---|---|
+| B-source of temper in series with Vs | 4 of the 36 step and ramp runs of `make crossings` at ss stopped on "timestep too small", one at ss, 0 C, 1.08 V, where Vs has its old value; that deck ran through with a plain source of the same value, and all four with the next form |
+| B-source turning temper into a voltage on a node of its own, an E-source scaling it onto Vs (kept) | `make crossings`: no step, ramp or leak run stopped, 2 of 24 threshold searches did. Sign-off in `.ci/run` (started 08:03): row 3's searches at ss_cold stop in samples 3, 13, 14, 26 and 30 (7 and 13 with the fixed source). `make solver`: the second setting stopped in a handshake at tt and ss_cold, and at ff_hot moved OFF by 0.071 % (0.036 % with the fixed source) and ON by 0.071 % as before |
+| a reference current into a resistor with tc1 (linear elements only) | the threshold decks of `make solver` agreed within one step at all three corners with no stop, and row 3's ss_cold samples stopped in 1, 21 and 24 (scratch decks of the sign-off run's), but `make crossings` stopped both 20 pA step runs at ss, 0 C, the sign-off's ss_cold among them |
+
+The stopped runs move with the bias network's form as they moved with every change of tolerance,
+pivoting and fixture before (the follower's node in ngspice, above): sample 7, which stopped with
+the fixed source, runs through in the kept form, and samples 3, 14, 26 and 30, which stop in it,
+ran through with the fixed source (scratch decks). The kept form is the one that stops
+no step, ramp or leak run at any crossing, which the sign-off's rows need. The figures at the
+sign-off corners moved with the form alone by ngspice's spread at these nodes: the preamplifier
+bench's kappa match at ss_cold from 0.16 to 1.39 % (its gain stayed at 2.0805, the figure is a
+difference of pA-level currents), the model's trip distance at ff_hot from 20.29 to 21.87 mV (row 7
+there from 0.28 to 0.14 %) and reset settling at ss_cold from 7.06 to 6.56 us.
 
 Under the trapezoidal rule every row's verdict at every crossing is the same, but three of the
 39 step, ramp and leak runs counted one event more: at tt, 0 C, 1.32 V and 20 pA 3 OFF events
