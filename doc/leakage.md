@@ -100,19 +100,20 @@ What the release still leaves reaches vsf as well as vdiff: the charge lifts vfl
 vsf follows it through C1, and the 15 pA follower brings vsf back over several ms, which carries
 vdiff back toward ON. The table gives the settled level at the step, 7 ms after the release,
 minus the level that the closed switch held, on the extracted pixel with nominal devices at
-20 pA, from `make solver` (runs/solver.txt, 2026-12-21, after the sign-off run of 01:13): the threshold bench under the benches'
-setting (Gear's rule) and under the trapezoidal rule.
+20 pA, from `make solver` (runs/solver.txt, 2026-12-21, after the sign-off run of 08:03): the threshold bench under the benches'
+setting (Gear's rule) and under the trapezoidal rule, whose runs at tt and ss_cold stopped in a
+later handshake on "timestep too small".
 
 | corner | benches' setting (mV) | trapezoidal rule (mV) |
 |---|---|---|
-| tt, 25 C, 1.2 V | -3.50 | -3.50 |
-| ss_cold, 0 C, 1.08 V | -3.80 | -3.77 |
-| ff_hot, 70 C, 1.32 V | -11.41 | -11.08 |
+| tt, 25 C, 1.2 V | -3.54 | -3.53 |
+| ss_cold, 0 C, 1.08 V | -3.81 | -3.78 |
+| ff_hot, 70 C, 1.32 V | -11.48 | -12.30 |
 
 The level is lower than the held one, toward OFF, and most at ff_hot, where the switches'
 channel charge is largest against the amplifiers' current. At ff_hot the two rules differ by
-0.34 mV, the largest difference of the comparison, and the ON threshold there by 0.07 %, more than
-one search step (signoff/pending, solver_on_ff_hot). The OFF and ON ratios are placed per
+0.83 mV, the largest difference of the comparison, and the OFF and ON thresholds there by 0.07 %,
+two search steps (signoff/pending, solver_second). The OFF and ON ratios are placed per
 corner on the settled level (benches/operating_point.spice). The schematic figures that stood
 here before, within 1.5 mV of the held level, came from decks whose ground was at vss, where
 ngspice's rounding on vsf moved the level by as much (the design notes, "Fifth step: figures the

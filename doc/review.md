@@ -33,8 +33,8 @@ R22 to R24 belong to the planned work on row 3 at both corners and R26 to R29 to
 
 | id | finding | shown by | figure | status |
 |---|---|---|---|---|
-| R17 | ngspice's rounding on vsf moved every threshold | threshold, `make solver` | ground at vsf's level; OFF 2.180, 2.002, 2.073 % and ON 4.384, 4.632, 5.699 % at tt, ss_cold, ff_hot under Gear's rule; the trapezoidal rule agrees within one search step except ON at ff_hot (0.071 %); 2 of 60 row-3 searches still stop on "timestep too small" | open (r3_off_sigma, solver_on_ff_hot) |
-| R18 | row 4 without a positive control | leak (leak_control) | a -6 % step after the 100 ms fires 1 OFF event at tt and ff, 0 at ss, 70 C | open at ss, 70 C (leak_control) |
+| R17 | ngspice's rounding on vsf moved every threshold | threshold, `make solver` | ground at vsf's level; OFF 2.180, 2.002, 2.073 % and ON 4.384, 4.632, 5.663 % at tt, ss_cold, ff_hot under Gear's rule; under the trapezoidal rule the tt and ss_cold searches stop in a handshake and ff_hot differs by 0.071 % (OFF and ON); 5 of 60 row-3 searches stop on "timestep too small" (run of 2026-12-21, 08:03) | open (r3_off_sigma, solver_second) |
+| R18 | row 4 without a positive control | leak (leak_control) | a -6 % step after the 100 ms fires 2 OFF events at tt and ss, 1 at ff, 70 C, with Vs set for the temperature (run of 2026-12-21, 08:03) | handled |
 | R19 | two faults lost to the benches | threshold cases, faults | each side of the search on its own; C2 fault OFF 4.70 % (caught), reset-from-request 0 handshakes (caught); faults 5 of 5 | handled |
 | R20 | function counted either polarity | function (function_tt, function_polarity) | 2 OFF handshakes and 0 ON requests at tt on a -6 % step | handled |
 | R21 | diffamp loop stepped from a bench source | diffamp (diffamp_stability) | -0.5 fC into vfl through 1 fF, vsf on its follower: overshoot at most 0.048 % | handled |
