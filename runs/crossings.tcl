@@ -136,7 +136,7 @@ foreach item $counted {
     set crossing [join [lrange [split $folder _] 0 2] _]
     if {$first_status ne "ok" || $second_status ne "ok"} {
         dict lappend solver $crossing "$bench $folder: [expr {$first_status ne "ok" ? "first setting, $first" : "second setting, $again"}]"
-        dict set verdicts $crossing differ
+        dict set verdicts $crossing stopped
         continue
     }
     foreach key $keys {
@@ -234,7 +234,8 @@ puts $fh "# factors on the schematic). band: -3 dB (Hz) at 20 pA. ovs: photorece
 puts $fh "# vds: the preamplifier's least drain-source voltage (mV) of 20 and 200 pA. row4: events in the"
 puts $fh "# 100 ms of constant 20 pA / OFF events of the -6 % step after it, at 70 C and 1.08 V."
 puts $fh "# trap: the steps, ramp and leak counts again under '$second' (the thresholds are not):"
-puts $fh "# agree, count (a count differs but no row's verdict does) or differ (a verdict differs)."
+puts $fh "# agree, count (a count differs but no row's verdict does), differ (a verdict differs) or"
+puts $fh "# stopped (a run of either setting gave no count)."
 puts $fh [format $layout crossing vs ipre -6o -6n +10n +10o +1 -1 -6o -6n +10n +10o +1 -1 ramp off on off on gain band ovs vds row4 trap rows]
 puts $fh [format "%-24s %-23s %-23s %4s %-11s %-11s" "" "------ 20 pA ------" "------ 200 pA -----" "" "-- 20 pA --" "-- 200 pA -"]
 foreach line $table { puts $fh $line }
@@ -251,7 +252,7 @@ if {!$missed} { puts $fh "Rows 2, 4 and 5 are met at every crossing." }
 set differ 0
 foreach crossing $crossings {
     if {[dict exists $solver $crossing]} {
-        if {[dict get $verdicts $crossing] eq "differ"} { incr differ }
+        if {[dict get $verdicts $crossing] in {differ stopped}} { incr differ }
         puts $fh "$crossing under the second setting: [join [dict get $solver $crossing] {; }]"
     }
 }
@@ -270,5 +271,5 @@ puts $fh "# signoff sim's row lines (each row over every crossing it ran at; r1 
 puts $fh "# the specification's at tt and at ss_cold alone, and are printed here as figures only)"
 foreach line $rows { puts $fh $line }
 close $fh
-puts "runs/crossings.txt written: $missed of [llength $crossings] crossings miss a row, $differ differ in a verdict under the second setting, [llength $stopped] runs gave no figure"
+puts "runs/crossings.txt written: $missed of [llength $crossings] crossings miss a row, $differ differ in a verdict or stopped under the second setting, [llength $stopped] runs gave no figure"
 exit [expr {$missed > 0 || $differ > 0 || [llength $stopped] > 0}]

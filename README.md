@@ -60,7 +60,7 @@ with its source and run, the curves and the model.
 | vdd, vss | supply | 1.08 to 1.32 V |
 | pd | inout | photodiode (cathode side), 100 fF |
 | vb_pr, vcas | bias | photoreceptor load (pFET gate) and cascode gate |
-| vs | bias | preamplifier source, which sets its current |
+| vs | bias | preamplifier source, which sets its current; it follows temperature (datasheet, "Operating conditions") |
 | vb_sf, vb_diff | bias | follower and differencing-amplifier currents |
 | vcasp | bias | gate of the differencing amplifier's input cascodes, a few UT below the inputs' source |
 | vb_on, vb_off | bias | comparator currents: I_on < I_diff < I_off |
@@ -81,8 +81,9 @@ rows come from the real-number model, whose parameters come from block runs on t
 with the extracted wiring (datasheet, "Model"). Every row the run missed is on signoff/pending,
 which gives each with its figure and reason. The run ends SIGNOFF OPEN. `signoff run
 signoff/pixel_drawn.toml` (DRC, LVS, extraction, the main function on the drawn pixel at every
-corner and the layout fault) ends SIGNOFF PASS. The 30 min that CI aims at is listed as not yet
-met (ci_time).
+corner and the layout fault) ends SIGNOFF PASS. A clean-clone `.ci/run` of d03f0cb, whose
+changes after 8e418b9 are text and scripts under runs/, gave the same table in 37 min 49 s
+(started 09:59). The 30 min that CI aims at is listed as not yet met (ci_time).
 
 Against the table before this run (the clean-clone run of 2026-12-21 started 03:27), Vs now
 follows temperature (datasheet, "Operating conditions"), which changes the rows that run at 70 C

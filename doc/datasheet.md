@@ -22,7 +22,7 @@ The cell is 44.74 x 45 um (1983 um2 drawn) and uses sg13_lv MOS devices and cap_
 | pd | inout | photodiode cathode; the photocurrent is drawn from this pin (100 fF diode assumed) |
 | vb_pr | bias | photoreceptor load gate, from a diode-connected master at 4 I_pr |
 | vcas | bias | photoreceptor cascode gate |
-| vs | bias | preamplifier source; sets the preamplifier's current and so the photocurrent window |
+| vs | bias | preamplifier source; sets the preamplifier's current and so the photocurrent window, and follows temperature (operating conditions) |
 | vb_sf | bias | follower current (15 pA), which sets the front end's single pole near 100 Hz |
 | vb_diff | bias | differencing-amplifier current (self-cascoded nFET master) |
 | vcasp | bias | gate of the amplifier's input cascodes |
@@ -76,7 +76,7 @@ where T0 is the temperature given beside Vs(T0). The supply does not enter the r
 
 With these values rows 2 and 5 hold at each of the twelve crossings of 1.08 and 1.32 V with 0 and
 70 C at tt, ss and ff, and row 4 with its positive control at the three crossings of 70 C and 1.08
-V, on the extracted layout (`make crossings`, runs/crossings.txt, run ending 2026-12-21 07:38); the
+V, on the extracted layout (`make crossings`, runs/crossings.txt, run ending 2026-12-21 11:03, the same figures as the run ending 07:38); the
 step, ramp and leak counts give the same verdicts under the trapezoidal rule. The preamplifier's
 gain there is 1.83 to 2.10, and the stepped OFF threshold is 1.68 to 2.36 % and the ON threshold
 3.92 to 5.91 % at 20 and 200 pA (two of the 24 searches stopped on ngspice's "timestep too small").

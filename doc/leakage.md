@@ -101,8 +101,9 @@ vsf follows it through C1, and the 15 pA follower brings vsf back over several m
 vdiff back toward ON. The table gives the settled level at the step, 7 ms after the release,
 minus the level that the closed switch held, on the extracted pixel with nominal devices at
 20 pA, from `make solver` (runs/solver.txt, 2026-12-21, after the sign-off run of 08:03): the threshold bench under the benches'
-setting (Gear's rule) and under the trapezoidal rule, whose runs at tt and ss_cold stopped in a
-later handshake on "timestep too small".
+setting (Gear's rule) and under the trapezoidal rule. The trapezoidal runs at tt and ss_cold
+stopped on "timestep too small" in a handshake after this level was read (at 13.99 and 11.92 ms),
+so their column there is what they printed before the stop, not a confirmed figure.
 
 | corner | benches' setting (mV) | trapezoidal rule (mV) |
 |---|---|---|
